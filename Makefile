@@ -1,0 +1,43 @@
+# dubhe-polar build and checks
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/dubhe_polar.toml
+
+.PHONY: all netlists logic test check typical clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell
+# xschem writes no parameters on the .subckt line of a top cell, so the weight
+# parameter of dpa_cell is added here with its default of one unit.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; rm -f $@; exit 1; }
+	@if grep -q "'units'" $@; then sed -i 's/^\(\.subckt $* .*[^ ]\) *$$/\1 units=1/' $@; fi
+
+logic:
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -c scripts/synth_ctrl.tcl
+	iverilog -g2012 -o build/logic/dubhe_ctrl.vvp rtl/dubhe_ctrl.sv
+
+# Unit tests of the measurement scripts
+test:
+	tclsh tests/unit/all.tcl
+
+# Main job at the typical corner
+typical: all
+	signoff sim $(CONFIG) function --corner tt
+
+check: all test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

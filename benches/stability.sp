@@ -1,0 +1,65 @@
+dubhe-polar stability: driver supply loop in AC, whole circuit at full code with no carrier
+
+.options num_threads=1
+.include lib/macro_tb.spice
+.include lib/balun.spice
+.include ../spice/dubhe_ctrl_cosim.spice
+.include ../spice/dpa_half.spice
+.include ../spice/dubhe_polar_core.spice
+.include ../spice/dubhe_polar_cosim.spice
+.include vectors/full_code.spice
+
+* whole circuit with the carriers removed
+.param carrier_peak=0
+xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
++ outp outn dubhe_polar_cosim
+
+* driver supply alone for the loop, with its bias block and the rail load of both halves
+vacsup acsup 0 dc {vdd33} ac 1
+lacsup acsup acvdd33 1n
+racsup acvdd33 acpin33 0.2
+vacpd acpd 0 0
+vacfast acfast 0 0
+xacbias acpin33 vdd18 0 acpd acfast acvcas acpdh acpdhb acfasth acfasthb dpa_bias
+xacsupply acpin33 0 acpdh acfasth acfasthb acvdrv dpa_supply
+* rail load: 4 mA at 1.68 V and two 1 pF carrier lines switched at 0.9 GHz, seen as 1/(f C) each
+racload acvdrv 0 420
+racline1 acvdrv 0 1111
+racline2 acvdrv 0 1111
+* test currents into the follower gate and the reference, off during the rejection run
+iacgate 0 xacsupply.follower_gate dc 0 ac 0
+iacref 0 xacsupply.reference dc 0 ac 0
+
+.control
+* rejection of VDD33 ripple at 10 MHz
+ac dec 40 10k 10G
+let rejection = vdb(acvdrv) - vdb(acsup)
+meas ac vdrv_psrr_db find rejection at=10e6
+
+* peaking from the follower gate and from the reference to VDRV
+alter @vacsup[acmag] = 0
+alter @iacgate[acmag] = 1
+ac dec 40 10k 10G
+let gate_db = db(v(acvdrv) / v(xacsupply.follower_gate))
+let gate_peaking_db = vecmax(gate_db) - gate_db[0]
+alter @iacgate[acmag] = 0
+alter @iacref[acmag] = 1
+ac dec 40 10k 10G
+let reference_db = db(v(acvdrv) / v(xacsupply.reference))
+let reference_peaking_db = vecmax(reference_db) - reference_db[0]
+let follower_peaking_db = gate_peaking_db
+if reference_peaking_db > follower_peaking_db
+  let follower_peaking_db = reference_peaking_db
+end
+print vdrv_psrr_db gate_peaking_db reference_peaking_db follower_peaking_db
+
+* idle output with no carrier
+tran 20p 300n
+meas tran idle_rms rms v(rfout) from=150n to=300n
+let idle_out_dbm = 10*log10(idle_rms^2/50/1e-3 + 1e-30)
+print idle_out_dbm
+let simulated_ns = time[length(time)-1]*1e9
+print simulated_ns
+rusage all
+.endc
+.end

@@ -1,0 +1,29 @@
+dubhe-polar wake-up from power-down at full code, default settle strap
+
+.options num_threads=1
+.include lib/macro_tb.spice
+.include lib/balun.spice
+.include ../spice/dubhe_ctrl_cosim.spice
+.include ../spice/dpa_half.spice
+.include ../spice/dubhe_polar_core.spice
+.include ../spice/dubhe_polar_cosim.spice
+.include vectors/full_code.spice
+
+* power-down released at 20 ns, settle strap 64 clocks
+.param pd_release=20n settle_high=1
+
+xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
++ outp outn dubhe_polar_cosim
+
+.tran 20p 900n
+.control
+save v(rfout) v(pd) v(xdut.xcore.vcas) v(xdut.xcore.vdrv)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt v(pd) v(rfout) v(xdut.xcore.vcas) v(xdut.xcore.vdrv)
+let simulated_ns = time[length(time)-1]*1e9
+print simulated_ns
+rusage all
+.endc
+.end

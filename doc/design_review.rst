@@ -1,0 +1,49 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the requirements and the plan by hand and reported only faults that they could show. The table keeps each finding, its fix and the run that covers it. Runs named ``signoff sim`` are single-corner runs while working. Rows of ``signoff run`` are judged in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - A cell latch transparent while the early carrier tap is low reopens while the gating carrier is still high, so a turning-off cell loses the end of its pulse and a turning-on cell emits a runt.
+     - serious
+     - The cell stores its enable in a flip-flop clocked by the falling edge of its own LOG, with clocked full-strength feedback in both stages (dpa_cell).
+     - Rows cell_pulse_shortest and cell_pulse_longest (bench cell_timing: enable arrival swept across two carrier periods in 5 ps steps, every corner), the function rows, and the planted fault tests/faults/cell_slave_clock.patch, which the cell_pulse_shortest row catches.
+   * - 2
+     - The row-column decode glitches at a row handover (code 63 to 64), and a carrier-domain sample inside the dip drops a pulse.
+     - serious
+     - Each site retimes its decoded enable on the falling edge of the gated CLK, 4.4 ns after the decoder updates (dpa_site).
+     - Rows function_typical and function (64 codes with every row handover both ways, CLK walking across the carrier phase). The run with 50 ps added on the ROWF lines is not built yet and is listed in signoff/pending.
+   * - 3
+     - The benches add up to 5 to 14 CPU hours, beyond the CI limit.
+     - serious
+     - Every bench but wakeup starts settled with the 16-clock strap, inl holds each code one clock, and planted faults aim at short benches.
+     - Each whole-circuit run prints cpu_s_per_ns. The whole CI time is recorded in the README.
+   * - 4
+     - Output power, DC power, drain peak and efficiency budgets contradicted each other.
+     - serious
+     - The balun ratio is set from the drain limit and the stretch efficiency row is recorded as measured.
+     - Rows pout_full, pdc_full, drain_peak and drain_efficiency (bench pout).
+   * - 5
+     - VDD33 ripple reaches VDRV through the unfiltered follower drain, giving -48 to -45 dBc.
+     - serious
+     - A second nfet_03v3_nvt cascodes the follower, with its gate on a filtered node (dpa_supply).
+     - Row supply_rejection (bench supply_ac, VDRV over VDD33 at 10 MHz at every corner) and row spur_vdd33.
+   * - 6
+     - Power-down current was not measurable (d_cosim draws no current) and was not cut (native follower, divider foot).
+     - serious
+     - pfet_g5v0d10v5 headers on the follower drain, the divider top and the reference feed, driven through a level shifter; VCAS and VDRV pulled down; the logic's clock gated at its root; pout and pdcurrent run the gate-level logic on the kit's cells.
+     - Rows pd_current and pd_drain (bench pdcurrent at ff and 85 C, carrier and clock running, printing the VDD18 and VDD33 shares and the highest current-source drain voltage).
+   * - 7
+     - Scaling the cell width moves the weights across model bins.
+     - minor
+     - A cell of weight k is one instance of the unit device with m = k, through the cell parameter ``units``.
+     - Row unit_ratio (bench units, DC current per unit of the cells of 1, 2, 4 and 8 units and the replica).

@@ -1,0 +1,31 @@
+* dubhe_ctrl RTL in Icarus through d_cosim
+* The deck sets .param vdd to the VDD18 value and replaces $ROOT by the project root.
+* Icarus lists the bits of a vector port MSB first, so every vector below runs from its top bit.
+
+.subckt dubhe_ctrl_rtl CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SETTLE0 SETTLE1
++ ROWF0 ROWF1 ROWF2 ROWF3 ROWS0 ROWS1 ROWS2 ROWS3 COLN0 COLN1 COLN2 COLN3
++ LSB0 LSB1 LSB2 GCLK FAST READY VDD18 VSS
+
+* Sample the inputs at half supply
+ainputs [%vd(CLK VSS) %vd(PD VSS)
++ %vd(CODE6 VSS) %vd(CODE5 VSS) %vd(CODE4 VSS) %vd(CODE3 VSS) %vd(CODE2 VSS) %vd(CODE1 VSS) %vd(CODE0 VSS)
++ %vd(SETTLE1 VSS) %vd(SETTLE0 VSS)]
++ [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d settle1_d settle0_d] input_bridge
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* Run the compiled RTL
+alogic [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d settle1_d settle0_d]
++ [rowf3_d rowf2_d rowf1_d rowf0_d rows3_d rows2_d rows1_d rows0_d coln3_d coln2_d coln1_d coln0_d
++ lsb2_d lsb1_d lsb0_d gclk_d fast_d ready_d] rtl_model
+.model rtl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/dubhe_ctrl.vvp"] delay=10p
+
+* Drive the outputs between VSS and vdd
+aoutputs [rowf3_d rowf2_d rowf1_d rowf0_d rows3_d rows2_d rows1_d rows0_d coln3_d coln2_d coln1_d coln0_d
++ lsb2_d lsb1_d lsb0_d gclk_d fast_d ready_d]
++ [%vd(ROWF3 VSS) %vd(ROWF2 VSS) %vd(ROWF1 VSS) %vd(ROWF0 VSS)
++ %vd(ROWS3 VSS) %vd(ROWS2 VSS) %vd(ROWS1 VSS) %vd(ROWS0 VSS)
++ %vd(COLN3 VSS) %vd(COLN2 VSS) %vd(COLN1 VSS) %vd(COLN0 VSS)
++ %vd(LSB2 VSS) %vd(LSB1 VSS) %vd(LSB0 VSS) %vd(GCLK VSS) %vd(FAST VSS) %vd(READY VSS)] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+
+.ends dubhe_ctrl_rtl

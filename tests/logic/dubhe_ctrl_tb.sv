@@ -1,0 +1,207 @@
+// Self-checking testbench of dubhe_ctrl
+`timescale 1ns/1ps
+
+module dubhe_ctrl_tb;
+
+    localparam real HALF_PERIOD = 4.444;
+
+    logic       clk = 1'b0;
+    logic       pd = 1'b1;
+    logic [6:0] code = '0;
+    logic [1:0] settle = '0;
+    logic [3:0] rowf, rows, coln;
+    logic [2:0] lsb;
+    logic       gclk, fast, ready;
+
+    int failures = 0;
+    int checks = 0;
+    int seed = 7;
+
+    // Reference state
+    int         edges = 0;
+    logic       expect_ready = 1'b0;
+    logic [3:0] expect_rowf = '0, expect_rows = '0, expect_coln = '0;
+    logic [2:0] expect_lsb = '0;
+    int         sampled_level = 0;
+
+    dubhe_ctrl dut (.*);
+
+    always #(HALF_PERIOD) clk = !clk;
+
+    // Return the settle length in clocks
+    function automatic int settle_clocks(input logic [1:0] strap);
+        case (strap)
+            2'd0:    return 16;
+            2'd1:    return 32;
+            2'd2:    return 64;
+            default: return 96;
+        endcase
+    endfunction
+
+    // Step the reference on every rising clock edge
+    always @(posedge clk) begin
+        int level;
+        if (pd) begin
+            edges = 0;
+        end else begin
+            edges++;
+            expect_ready = edges >= settle_clocks(settle);
+            level = code[6:3];
+            sampled_level = level;
+            for (int r = 0; r < 4; r++) begin
+                expect_rowf[r] = expect_ready && (4 * r + 4 <= level);
+                expect_rows[r] = expect_ready && (level / 4 == r);
+            end
+            for (int c = 0; c < 4; c++)
+                expect_coln[c] = expect_ready && (c < level % 4);
+            expect_lsb = expect_ready ? code[2:0] : 3'd0;
+        end
+    end
+
+    // Clear the reference on power-down
+    always @(posedge pd) begin
+        edges = 0;
+        expect_ready = 1'b0;
+        expect_rowf = '0;
+        expect_rows = '0;
+        expect_coln = '0;
+        expect_lsb = '0;
+    end
+
+    // Compare one output group
+    task automatic check(input string name, input logic [3:0] actual, input logic [3:0] expected);
+        checks++;
+        if (actual !== expected) begin
+            failures++;
+            $display("mismatch at %0.3f ns: %s = %b, expected %b (pd %b, settle %0d, edges %0d, code %0d)",
+                     $realtime, name, actual, expected, pd, settle, edges, code);
+        end
+    endtask
+
+    // Check every output against the reference
+    task automatic check_all(input logic clock_phase);
+        logic expect_fast;
+        logic expect_gclk;
+        expect_fast = !pd && edges < settle_clocks(settle) / 2;
+        expect_gclk = !pd && edges > 0 && clock_phase;
+        check("rowf", rowf, expect_rowf);
+        check("rows", rows, expect_rows);
+        check("coln", coln, expect_coln);
+        check("lsb", {1'b0, lsb}, {1'b0, expect_lsb});
+        check("ready", {3'b0, ready}, {3'b0, !pd && expect_ready});
+        check("fast", {3'b0, fast}, {3'b0, expect_fast});
+        check("gclk", {3'b0, gclk}, {3'b0, expect_gclk});
+
+        // Rebuild the thermometer cells from the row and column lines
+        if (!pd && expect_ready) begin
+            for (int k = 0; k < 15; k++) begin
+                checks++;
+                if ((rowf[k / 4] | (rows[k / 4] & coln[k % 4])) !== (k < sampled_level)) begin
+                    failures++;
+                    $display("mismatch at %0.3f ns: thermometer cell %0d is %b with level %0d",
+                             $realtime, k, rowf[k / 4] | (rows[k / 4] & coln[k % 4]), sampled_level);
+                end
+            end
+        end
+    endtask
+
+    // Sample after each clock edge
+    always @(posedge clk) begin
+        #1.0;
+        check_all(1'b1);
+    end
+
+    always @(negedge clk) begin
+        #1.0;
+        check_all(1'b0);
+    end
+
+    // Wait for a random point well clear of the rising edge
+    task automatic wait_clear_point();
+        int offset_ps;
+        @(posedge clk);
+        offset_ps = 1500 + {$random(seed)} % 6000;
+        #(offset_ps * 1ps);
+    endtask
+
+    // Apply a new code away from the sampling edge
+    task automatic run_codes(input int clocks);
+        repeat (clocks) begin
+            @(negedge clk);
+            #0.5;
+            code = $random(seed);
+        end
+    endtask
+
+    // Walk the row handovers and both ends of the range
+    task automatic run_handovers();
+        int sequence_codes[] = '{63, 64, 31, 32, 95, 96, 0, 127, 0, 64, 63, 127, 126, 8, 7, 120, 119};
+        foreach (sequence_codes[i]) begin
+            @(negedge clk);
+            #0.5;
+            code = sequence_codes[i];
+        end
+    endtask
+
+    // Power down and release at a random phase
+    task automatic power_cycle(input int down_clocks);
+        wait_clear_point();
+        pd = 1'b1;
+        repeat (down_clocks) @(posedge clk);
+        wait_clear_point();
+        pd = 1'b0;
+    endtask
+
+    // Stop a hung run without a figure line
+    initial begin
+        #200us;
+        $display("watchdog expired at %0.3f ns", $realtime);
+        $finish;
+    end
+
+    initial begin
+        $display("dubhe_ctrl bench: random codes, pd sequences, settle straps 0 to 3");
+        repeat (4) @(posedge clk);
+
+        for (int strap = 0; strap < 4; strap++) begin
+            $display("settle strap %0d (%0d clocks)", strap, settle_clocks(strap));
+            pd = 1'b1;
+            #20;
+            settle = strap;
+
+            // Run complete wake-ups with codes changing throughout
+            for (int cycle = 0; cycle < 6; cycle++) begin
+                power_cycle(1 + {$random(seed)} % 5);
+                run_codes(settle_clocks(settle) + 8 + {$random(seed)} % 40);
+                run_handovers();
+            end
+
+            // Cut the count short with power-down
+            for (int cycle = 0; cycle < 4; cycle++) begin
+                power_cycle(1 + {$random(seed)} % 3);
+                run_codes(1 + {$random(seed)} % settle_clocks(settle));
+            end
+
+            // Pulse pd for less than a clock
+            wait_clear_point();
+            pd = 1'b1;
+            #(1.0 + ({$random(seed)} % 3000) * 1ps);
+            pd = 1'b0;
+            run_codes(settle_clocks(settle) + 20);
+
+            // Sweep every code in order once ready
+            for (int value = 0; value < 128; value++) begin
+                @(negedge clk);
+                #0.5;
+                code = value;
+            end
+            repeat (2) @(posedge clk);
+        end
+
+        #10;
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

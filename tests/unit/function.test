@@ -1,0 +1,93 @@
+# Function and run-rate measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root scripts function_errors.tcl]
+source [file join $root scripts run_rate.tcl]
+set cases [file join $root tests cases]
+
+# Build 24 carrier cycles of 1 ns and gate pulses for the cycles listed as on
+proc carrier {} {
+    set pulses {}
+    for {set cycle 0} {$cycle < 24} {incr cycle} {
+        lappend pulses [list [expr {$cycle * 1e-9 + 0.1e-9}] 0.5e-9]
+    }
+    return $pulses
+}
+proc gates {onCycles} {
+    set pulses {}
+    foreach cycle $onCycles {
+        lappend pulses [list [expr {$cycle * 1e-9 + 0.12e-9}] 0.5e-9]
+    }
+    return $pulses
+}
+proc range {from to} {
+    set numbers {}
+    for {set index $from} {$index < $to} {incr index} {
+        lappend numbers $index
+    }
+    return $numbers
+}
+# Code 127 from 0 ns, code 0 from 8 ns, code 127 from 16 ns, end at 24 ns
+set windows {{0 127} {8e-9 0} {16e-9 127} {24e-9 -1}}
+
+test expected-1 {thermometer and binary cells} -body {
+    list [function::expected 7 64] [function::expected 8 64] [function::expected 14 127] \
+        [function::expected l2 4] [function::expected l1 4] [function::expected l0 5]
+} -result {1 0 1 1 0 1}
+
+test cell-1 {a clean cell has no error, with one cycle of latency} -body {
+    set on [concat [range 0 9] [range 17 24]]
+    set counts [function::check_cell 0 [carrier] [gates $on] $windows 0.5e-9 1e-9]
+    list [dict get $counts wrong] [dict get $counts partial] [dict get $counts extra] [dict get $counts changes] [dict get $counts checked]
+} -result {0 0 0 0 18}
+
+test cell-2 {a half-width pulse is partial} -body {
+    set pulses [gates [concat [range 0 9] [range 17 24]]]
+    lset pulses 3 1 0.25e-9
+    dict get [function::check_cell 0 [carrier] $pulses $windows 0.5e-9 1e-9] partial
+} -result 1
+
+test cell-3 {two pulses in one cycle are one extra} -body {
+    set pulses [gates [concat [range 0 9] [range 17 24]]]
+    lappend pulses {4.3e-9 0.1e-9}
+    dict get [function::check_cell 0 [carrier] [lsort -real -index 0 $pulses] $windows 0.5e-9 1e-9] extra
+} -result 1
+
+test cell-4 {a missing pulse after the latency is wrong} -body {
+    set on [concat [range 0 5] [range 6 9] [range 17 24]]
+    dict get [function::check_cell 0 [carrier] [gates $on] $windows 0.5e-9 1e-9] wrong
+} -result 1
+
+test cell-5 {a cell that turns on and off again within a code counts two extra changes} -body {
+    set on [concat [range 0 9] {12} [range 17 24]]
+    set counts [function::check_cell 0 [carrier] [gates $on] $windows 0.5e-9 1e-9]
+    list [dict get $counts changes] [dict get $counts wrong]
+} -result {2 1}
+
+test cell-6 {a cell that never turns on is wrong in every on cycle} -body {
+    dict get [function::check_cell 0 [carrier] {} $windows 0.5e-9 1e-9] wrong
+} -result 12
+
+test codes-1 {a code above 127 fails} -body {
+    waves::read_codes [file join $cases codes_garbled.codes]
+} -returnCodes error -match glob -result {*'200' is not a 7-bit code}
+
+test codes-2 {a missing code list fails} -body {
+    waves::read_codes [file join $cases no_such.codes]
+} -returnCodes error -match glob -result {*no such code list}
+
+test rate-1 {1500 s over 750 ns is 2 s per ns} -body {
+    dict get [run_rate [file join $cases rate_ok.log]] cpu_s_per_ns
+} -result 2.0
+
+test rate-2 {a log without the analysis time fails} -body {
+    run_rate [file join $cases rate_no_time.log]
+} -returnCodes error -match glob -result {*no total analysis time*}
+
+test rate-3 {a missing log fails} -body {
+    run_rate [file join $cases no_such.log]
+} -returnCodes error -match glob -result {*no such log}
+
+cleanupTests

@@ -1,0 +1,39 @@
+# dubhe-polar
+
+dubhe-polar is a 7-bit digitally controlled power amplifier for the envelope path of a wideband digital polar transmitter, built as a SKY130 hard macro for a software-defined radio chip. It amplifies complementary 0.9 GHz carriers in two pseudo-differential halves and delivers at least 8 dBm into 50 ohm through a lumped balun. A 7-bit amplitude code, sampled by a 112.5 MHz clock, turns current cells on and off. Every quantity that sets the output amplitude is taken from a filtered node, so ripple on the shared 1.8 V and 3.3 V rails does not reach the output.
+
+```
+            CODE[6:0] CLK PD SETTLE                      VDD33 (balun feed)
+                 |                                            |
+           +-----v------+   ROWF ROWS COLN LSB   +----------+ |  +-------+
+           | dubhe_ctrl |----------------------->| 18 sites |-+->|       |
+           | decoder,   |   GCLK (gated)         | dpa_site |ENS |       |   OUTP +-------+
+           | settle     |----------------------->| retime on|    | dpa_  |------->|       |
+           | counter    |   FAST                 | CLK fall |    | half  |        | balun |--> 50 ohm
+           +------------+---+                    +----------+    | (P)   |   OUTN |       |
+                            |                                    +-------+------->|       |
+   LOP ---> dpa_driver ---> LOG (P)          VCAS  +----------+  | dpa_  |        +-------+
+   LON ---> dpa_driver ---> LOG (N)   <------------| dpa_bias |  | half  |
+                                      VDRV +------------+     |  | (N)   |
+                                      <----| dpa_supply |     |  +-------+
+                                           +------------+     |
+```
+
+Each half holds 15 thermometer cells of 8 units in a 4 by 4 grid and three binary cells of 4, 2 and 1 units that share the sixteenth site. A site decodes its enable as ROWF | (ROWS & COLN) and retimes it on the falling edge of the gated code clock, 4.4 ns after the decoder updates, so the decode glitch of a row handover never reaches a cell. Each cell then stores the enable in a flip-flop clocked by the falling edge of its own carrier line LOG and gates LOG with it. A cell therefore turns on or off only while its carrier is low and never emits a partial pulse. A disabled cell steers the carrier into a dummy gate of the same size, so the carrier line and the driver rail see the same load at every code.
+
+The driver rail VDRV comes from a cascoded nfet_03v3_nvt source follower on VDD33, whose gate is a replica reference (a reference current into a diode-connected copy of the unit current source under a diode-connected native device) filtered through res_high_po and MIM capacitance. VDRV is the high level of every current-source gate, so it sets each unit's on-current as a mirror ratio of the reference, independent of both rails to first order.
+
+## Results
+
+Results are filled in from the runs named beside them. A figure not yet met is listed in signoff/pending.
+
+## Running
+
+You need the tools of this machine: ngspice, xschem, Yosys, Icarus Verilog, Tcl and the `signoff` command, which the project needs as its sign-off tool, with SKY130 at `$PDK_ROOT`.
+
+| Command | What it does |
+|---|---|
+| `make typical` | builds the netlists and the logic, then runs the main job, the function bench, at tt |
+| `make check` | builds everything, runs the unit tests and then `signoff run signoff/dubhe_polar.toml` |
+
+The test command of the project is `make check`, and CI (`.ci/run`) runs it. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
