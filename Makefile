@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dubhe_polar.toml
 
-.PHONY: all netlists logic test check typical clean
+.PHONY: all netlists logic test check typical rowf-delay clean
 
 all: netlists logic
 
@@ -35,6 +35,14 @@ test:
 # Main job at the typical corner
 typical: all
 	signoff sim $(CONFIG) function --corner tt
+
+# Function run at tt with 50 ps added on the ROWF lines, in a copy of the project
+rowf-delay: all
+	rm -rf build/rowf_delay && mkdir -p build/rowf_delay/build
+	cp -r Makefile benches scripts signoff spice xschem rtl tests build/rowf_delay/
+	cp -r build/xschem build/logic build/rowf_delay/build/
+	patch -d build/rowf_delay -p1 < tests/cases/rowf_delay.patch
+	cd build/rowf_delay && signoff sim signoff/dubhe_polar.toml function --corner tt | tee rowf_delay.log
 
 check: all test
 	signoff run $(CONFIG)

@@ -10,13 +10,14 @@ dubhe-polar power-down current with carrier and clock running, gate-level logic
 .include vectors/full_code.spice
 
 * power-down held for the whole run
-.param pd_release=1
+.param pd_initial=1 pd_release=1
 
 xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
 + outp outn dubhe_polar
 
 .tran 20p 150n
 .control
+save i(vsup18) i(vsup33) v(xdut.xcore.xhalfp.xcell0.d) v(xdut.xcore.xhalfp.xcelll0.d) v(xdut.xcore.xhalfn.xcell0.d) v(xdut.xcore.xhalfn.xcelll0.d)
 run
 meas tran i18 avg i(vsup18) from=50n to=150n
 meas tran i33 avg i(vsup33) from=50n to=150n

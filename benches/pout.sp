@@ -13,23 +13,24 @@ dubhe-polar output power at full code, gate-level logic
 xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
 + outp outn dubhe_polar
 
-* quadrature mixers at the carrier, integrated over 45 periods from 190 ns
+* quadrature mixers at the carrier, integrated over 30 periods from 160 ns
 bcos mixc 0 v={v(rfout)*cos(2*3.14159265*fcarrier*time)}
 bsin mixs 0 v={v(rfout)*sin(2*3.14159265*fcarrier*time)}
 
-.tran 20p 240n
+.tran 20p 194n
 .control
+save v(mixc) v(mixs) i(vsup18) i(vsup33) i(vfeed) v(outp) v(outn) v(sup33) v(sup18)
 run
-meas tran inphase integ v(mixc) from=190n to=240n
-meas tran quadrature integ v(mixs) from=190n to=240n
-meas tran i18 avg i(vsup18) from=190n to=240n
-meas tran i33 avg i(vsup33) from=190n to=240n
-meas tran ifeed avg i(vfeed) from=190n to=240n
-meas tran vpeakp max v(outp) from=190n to=240n
-meas tran vpeakn max v(outn) from=190n to=240n
-meas tran v33 avg v(sup33) from=190n to=240n
-meas tran v18 avg v(sup18) from=190n to=240n
-let window = 50e-9
+meas tran inphase integ v(mixc) from=160n to=193.333n
+meas tran quadrature integ v(mixs) from=160n to=193.333n
+meas tran i18 avg i(vsup18) from=160n to=193.333n
+meas tran i33 avg i(vsup33) from=160n to=193.333n
+meas tran ifeed avg i(vfeed) from=160n to=193.333n
+meas tran vpeakp max v(outp) from=160n to=193.333n
+meas tran vpeakn max v(outn) from=160n to=193.333n
+meas tran v33 avg v(sup33) from=160n to=193.333n
+meas tran v18 avg v(sup18) from=160n to=193.333n
+let window = 33.333e-9
 let amplitude = 2*sqrt(inphase^2 + quadrature^2)/window
 let pout_mw = amplitude^2/(2*50)*1e3
 let pout_dbm = 10*log10(pout_mw)

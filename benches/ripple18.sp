@@ -14,7 +14,7 @@ dubhe-polar spur from 50 mV 10 MHz ripple on VDD18 at half-scale code
 xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
 + outp outn dubhe_polar_cosim
 
-* quadrature mixers at the carrier and both sidebands, one ripple period from 200 ns
+* quadrature mixers at the carrier and both sidebands, one ripple period from 160 ns
 bcos0 mix0c 0 v={v(rfout)*cos(2*3.14159265*fcarrier*time)}
 bsin0 mix0s 0 v={v(rfout)*sin(2*3.14159265*fcarrier*time)}
 bcosu mixuc 0 v={v(rfout)*cos(2*3.14159265*(fcarrier+fripple)*time)}
@@ -22,15 +22,16 @@ bsinu mixus 0 v={v(rfout)*sin(2*3.14159265*(fcarrier+fripple)*time)}
 bcosl mixlc 0 v={v(rfout)*cos(2*3.14159265*(fcarrier-fripple)*time)}
 bsinl mixls 0 v={v(rfout)*sin(2*3.14159265*(fcarrier-fripple)*time)}
 
-.tran 20p 300n
+.tran 20p 260n
 .control
+save v(mix0c) v(mix0s) v(mixuc) v(mixus) v(mixlc) v(mixls)
 run
-meas tran carrier_c integ v(mix0c) from=200n to=300n
-meas tran carrier_s integ v(mix0s) from=200n to=300n
-meas tran upper_c integ v(mixuc) from=200n to=300n
-meas tran upper_s integ v(mixus) from=200n to=300n
-meas tran lower_c integ v(mixlc) from=200n to=300n
-meas tran lower_s integ v(mixls) from=200n to=300n
+meas tran carrier_c integ v(mix0c) from=160n to=260n
+meas tran carrier_s integ v(mix0s) from=160n to=260n
+meas tran upper_c integ v(mixuc) from=160n to=260n
+meas tran upper_s integ v(mixus) from=160n to=260n
+meas tran lower_c integ v(mixlc) from=160n to=260n
+meas tran lower_s integ v(mixls) from=160n to=260n
 let carrier = sqrt(carrier_c^2 + carrier_s^2)
 let upper_dbc = 20*log10(sqrt(upper_c^2 + upper_s^2)/carrier)
 let lower_dbc = 20*log10(sqrt(lower_c^2 + lower_s^2)/carrier)

@@ -32,6 +32,7 @@ iacref 0 xacsupply.reference dc 0 ac 0
 
 .control
 * rejection of VDD33 ripple at 10 MHz
+save v(acvdrv) v(acsup) v(xacsupply.follower_gate) v(xacsupply.reference)
 ac dec 40 10k 10G
 let rejection = vdb(acvdrv) - vdb(acsup)
 meas ac vdrv_psrr_db find rejection at=10e6
@@ -54,8 +55,9 @@ end
 print vdrv_psrr_db gate_peaking_db reference_peaking_db follower_peaking_db
 
 * idle output with no carrier
-tran 20p 300n
-meas tran idle_rms rms v(rfout) from=150n to=300n
+save v(rfout)
+tran 20p 200n
+meas tran idle_rms rms v(rfout) from=150n to=200n
 let idle_out_dbm = 10*log10(idle_rms^2/50/1e-3 + 1e-30)
 print idle_out_dbm
 let simulated_ns = time[length(time)-1]*1e9

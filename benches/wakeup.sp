@@ -9,13 +9,13 @@ dubhe-polar wake-up from power-down at full code, default settle strap
 .include ../spice/dubhe_polar_cosim.spice
 .include vectors/full_code.spice
 
-* power-down released at 20 ns, settle strap 64 clocks
-.param pd_release=20n settle_high=1
+* power-down from the start, released at 20 ns, settle strap 64 clocks
+.param pd_initial=1 pd_release=20n settle_high=1
 
 xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
 + outp outn dubhe_polar_cosim
 
-.tran 20p 900n
+.tran 20p 680n
 .control
 save v(rfout) v(pd) v(xdut.xcore.vcas) v(xdut.xcore.vdrv)
 run

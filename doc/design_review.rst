@@ -47,3 +47,25 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - minor
      - A cell of weight k is one instance of the unit device with m = k, through the cell parameter ``units``.
      - Row unit_ratio (bench units, DC current per unit of the cells of 1, 2, 4 and 8 units and the replica).
+
+A second reading of the plan found two more cases, both of which held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 8
+     - Output power, INL and both ripple spurs are binding on the extracted layout, but every row sits in a configuration of kind models that simulates the schematic. Wiring in the drawn array that costs 0.8 dB would leave pout_full passing on the schematic.
+     - serious
+     - A configuration of kind analog for the drawn array, whose extracted netlist replaces the schematic in the pout, inl, ripple18 and ripple33 runs, held to the same limits and counted in the CPU budget.
+     - Not built yet: the array is not drawn. Listed in signoff/pending as array_layout and extracted_rows.
+   * - 9
+     - With SETTLE strapped to 16 or 32 clocks, READY rises at 142 or 284 ns, before the bias nodes have settled, and the fast-settle switches open with the nodes partly charged. The output is then wrong while READY is high.
+     - serious
+     - The port table of the README states that 64 (default) and 96 clocks are the straps for operation, and that 16 and 32 serve only simulations that start from a settled bias.
+     - Row wakeup at the 64-clock strap. The run at the 96-clock strap is not built yet and is listed in signoff/pending as wakeup_settle96.

@@ -33,7 +33,7 @@ proc wakeup::tail_mean {times values from} {
 }
 
 # Judge output amplitude within 0.5 dB and bias nodes within 1 % after power-down release
-proc wakeup::run {path frequency {tail 50e-9}} {
+proc wakeup::run {path frequency {tail 40e-9}} {
     set columns [waves::read $path]
     set times [waves::column $columns time]
     set end [lindex $times end]

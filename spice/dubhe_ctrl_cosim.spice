@@ -1,5 +1,5 @@
 * dubhe_ctrl RTL in Icarus through d_cosim
-* The deck sets .param vdd to the VDD18 value and replaces $ROOT by the project root.
+* The deck sets .param vdd to the VDD18 value, and the model path is resolved from the project root.
 * Icarus lists the bits of a vector port MSB first, so every vector below runs from its top bit.
 
 .subckt dubhe_ctrl_rtl CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SETTLE0 SETTLE1

@@ -23,6 +23,23 @@ Each half holds 15 thermometer cells of 8 units in a 4 by 4 grid and three binar
 
 The driver rail VDRV comes from a cascoded nfet_03v3_nvt source follower on VDD33, whose gate is a replica reference (a reference current into a diode-connected copy of the unit current source under a diode-connected native device) filtered through res_high_po and MIM capacitance. VDRV is the high level of every current-source gate, so it sets each unit's on-current as a mirror ratio of the reference, independent of both rails to first order.
 
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| VDD18 | supply | 1.62 to 1.98 V | logic, line buffers, sites, level shifter inputs |
+| VDD33 | supply | 3.0 to 3.6 V | driver supply, bias divider, reference; drains through the balun's feed |
+| VSS | supply | 0 V | ground |
+| LOP, LON | input | RF | complementary carriers, 0 dBm available from 50 ohm each, 0.9 GHz |
+| CLK | input | VDD18 | code clock, 112.5 MHz, asynchronous to the carrier |
+| CODE[6:0] | input | VDD18 | amplitude code, sampled on the rising edge of CLK |
+| PD | input | VDD18 | power-down, active high |
+| SETTLE[1:0] | input | VDD18 | settle count after power-down release: 16, 32, 64 or 96 clocks |
+| READY | output | VDD18 | high once the settle count has ended |
+| OUTP, OUTN | output | RF | cascode drains, biased at VDD33 by the balun's DC feed |
+
+The bias nodes need about 400 ns to settle after power-down release, and the fast-settle switches are closed for the first half of the count. Strap SETTLE to 64 (the default) or 96 clocks in operation. The 16 and 32 clock straps raise READY before the bias has settled, and serve only simulations that start from a settled bias, such as the benches below.
+
 ## Results
 
 Results are filled in from the runs named beside them. A figure not yet met is listed in signoff/pending.
