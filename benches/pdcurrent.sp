@@ -1,12 +1,13 @@
 dubhe-polar power-down current with carrier and clock running, gate-level logic
 
-.options num_threads=1
+.options num_threads=1 reltol=5e-3
 .include lib/macro_tb.spice
 .include lib/balun.spice
 .include ../build/logic/dubhe_ctrl_gates.spice
 .include ../spice/dpa_half.spice
 .include ../spice/dubhe_polar_core.spice
 .include ../spice/dubhe_polar.spice
+.include lib/analog_inputs.spice
 .include vectors/full_code.spice
 
 * power-down held for the whole run

@@ -1,18 +1,19 @@
 dubhe-polar spur from 50 mV 10 MHz ripple on VDD33 at half-scale code
 
-.options num_threads=1
+.options num_threads=1 reltol=2e-3
 .include lib/macro_tb.spice
 .include lib/balun.spice
 .include ../spice/dubhe_ctrl_cosim.spice
 .include ../spice/dpa_half.spice
 .include ../spice/dubhe_polar_core.spice
 .include ../spice/dubhe_polar_cosim.spice
-.include vectors/half_code.spice
+.include lib/digital_inputs.spice
+.model vectors d_source(input_file="$ROOT/benches/vectors/half.vec")
 .param ripple33=50m
 
 * device under test, settle strap 16 clocks
 xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
-+ outp outn dubhe_polar_cosim
++ outp outn pdlogic dubhe_polar_cosim
 
 * quadrature mixers at the carrier and both sidebands, one ripple period from 160 ns
 bcos0 mix0c 0 v={v(rfout)*cos(2*3.14159265*fcarrier*time)}

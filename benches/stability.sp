@@ -1,18 +1,19 @@
 dubhe-polar stability: driver supply loop in AC, whole circuit at full code with no carrier
 
-.options num_threads=1
+.options num_threads=1 reltol=5e-3
 .include lib/macro_tb.spice
 .include lib/balun.spice
 .include ../spice/dubhe_ctrl_cosim.spice
 .include ../spice/dpa_half.spice
 .include ../spice/dubhe_polar_core.spice
 .include ../spice/dubhe_polar_cosim.spice
-.include vectors/full_code.spice
+.include lib/digital_inputs.spice
+.model vectors d_source(input_file="$ROOT/benches/vectors/full.vec")
 
 * whole circuit with the carriers removed
 .param carrier_peak=0
 xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
-+ outp outn dubhe_polar_cosim
++ outp outn pdlogic dubhe_polar_cosim
 
 * driver supply alone for the loop, with its bias block and the rail load of both halves
 vacsup acsup 0 dc {vdd33} ac 1

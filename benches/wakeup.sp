@@ -1,19 +1,18 @@
 dubhe-polar wake-up from power-down at full code, default settle strap
 
-.options num_threads=1
+.options num_threads=1 reltol=5e-3
 .include lib/macro_tb.spice
 .include lib/balun.spice
 .include ../spice/dubhe_ctrl_cosim.spice
 .include ../spice/dpa_half.spice
 .include ../spice/dubhe_polar_core.spice
 .include ../spice/dubhe_polar_cosim.spice
-.include vectors/full_code.spice
+.include lib/digital_inputs.spice
+.model vectors d_source(input_file="$ROOT/benches/vectors/wakeup.vec")
 
-* power-down from the start, released at 20 ns, settle strap 64 clocks
-.param pd_initial=1 pd_release=20n settle_high=1
-
+* power-down from the start, released at 20 ns, settle strap 64 clocks, all set by the vectors
 xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
-+ outp outn dubhe_polar_cosim
++ outp outn pdlogic dubhe_polar_cosim
 
 .tran 20p 680n
 .control

@@ -109,7 +109,7 @@ proc function::run {path codesPath} {
     set times [waves::column $columns time]
     set codes [waves::read_codes $codesPath]
 
-    set windows [waves::code_windows $times [waves::column $columns v(clk)] [waves::column $columns v(ready)] $codes]
+    set windows [waves::code_windows $times [waves::column $columns v(clkmon)] [waves::column $columns v(ready)] $codes]
     if {[llength $windows] < 4} {
         error "$path: only [llength $windows] code windows"
     }

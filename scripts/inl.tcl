@@ -74,7 +74,7 @@ proc inl::run {path codesPath frequency {periods 4}} {
     set times [waves::column $columns time]
     set output [waves::column $columns v(rfout)]
     set codes [waves::read_codes $codesPath]
-    set windows [waves::code_windows $times [waves::column $columns v(clk)] [waves::column $columns v(ready)] $codes]
+    set windows [waves::code_windows $times [waves::column $columns v(clkmon)] [waves::column $columns v(ready)] $codes]
 
     set amplitudes [dict create]
     foreach window [lrange $windows 0 end-1] next [lrange $windows 1 end] {

@@ -1,20 +1,16 @@
 * dubhe_ctrl RTL in Icarus through d_cosim
 * The deck sets .param vdd to the VDD18 value, and the model path is resolved from the project root.
+* CLK, PD, CODE and SETTLE are digital nodes driven by the bench's vector source. Icarus cannot
+* step back in time, and inputs sampled from analog nodes change inside analog steps that ngspice
+* may still reject, which Icarus reports as a time reversal.
 * Icarus lists the bits of a vector port MSB first, so every vector below runs from its top bit.
 
 .subckt dubhe_ctrl_rtl CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SETTLE0 SETTLE1
 + ROWF0 ROWF1 ROWF2 ROWF3 ROWS0 ROWS1 ROWS2 ROWS3 COLN0 COLN1 COLN2 COLN3
 + LSB0 LSB1 LSB2 GCLK FAST READY VDD18 VSS
 
-* Sample the inputs at half supply
-ainputs [%vd(CLK VSS) %vd(PD VSS)
-+ %vd(CODE6 VSS) %vd(CODE5 VSS) %vd(CODE4 VSS) %vd(CODE3 VSS) %vd(CODE2 VSS) %vd(CODE1 VSS) %vd(CODE0 VSS)
-+ %vd(SETTLE1 VSS) %vd(SETTLE0 VSS)]
-+ [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d settle1_d settle0_d] input_bridge
-.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-
 * Run the compiled RTL
-alogic [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d settle1_d settle0_d]
+alogic [CLK PD CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 SETTLE1 SETTLE0]
 + [rowf3_d rowf2_d rowf1_d rowf0_d rows3_d rows2_d rows1_d rows0_d coln3_d coln2_d coln1_d coln0_d
 + lsb2_d lsb1_d lsb0_d gclk_d fast_d ready_d] rtl_model
 .model rtl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/dubhe_ctrl.vvp"] delay=10p
