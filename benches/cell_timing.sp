@@ -24,7 +24,7 @@ vrow rowsrc 0 pulse(0 {vdd} {clkper/4} 100p 100p {clkper-100p} {2*clkper})
 rrow rowsrc rowf 50
 
 * device under test
-xsite rowf 0 0 clk ens vdd18 0 dpa_site
+xsite rowf 0 0 clk 0 ens vdd18 0 dpa_site
 xcell ens log out vcas vdrv 0 dpa_cell units=8
 cens ens 0 20f
 

@@ -36,7 +36,7 @@ let amplitude = 2*sqrt(inphase^2 + quadrature^2)/window
 let pout_mw = amplitude^2/(2*50)*1e3
 let pout_dbm = 10*log10(pout_mw)
 let pdc_mw = -(i18*v18 + i33*v33)*1e3
-let de_pct = 100*pout_mw/(-ifeed*v33*1e3)
+let de_pct = 100*pout_mw/(ifeed*v33*1e3)
 let vdrain_peak_v = vpeakp
 if vpeakn > vpeakp
   let vdrain_peak_v = vpeakn

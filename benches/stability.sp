@@ -3,17 +3,17 @@ dubhe-polar stability: driver supply loop in AC, whole circuit at full code with
 .options num_threads=1 reltol=5e-3
 .include lib/macro_tb.spice
 .include lib/balun.spice
-.include ../spice/dubhe_ctrl_cosim.spice
+.include ../build/logic/dubhe_ctrl_gates.spice
 .include ../spice/dpa_half.spice
 .include ../spice/dubhe_polar_core.spice
-.include ../spice/dubhe_polar_cosim.spice
-.include lib/digital_inputs.spice
-.model vectors d_source(input_file="$ROOT/benches/vectors/full.vec")
+.include ../spice/dubhe_polar.spice
+.include lib/analog_inputs.spice
+.include vectors/full_code.spice
 
-* whole circuit with the carriers removed
+* whole circuit with the carriers removed, gate-level logic because the AC runs come first
 .param carrier_peak=0
 xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
-+ outp outn pdlogic dubhe_polar_cosim
++ outp outn dubhe_polar
 
 * driver supply alone for the loop, with its bias block and the rail load of both halves
 vacsup acsup 0 dc {vdd33} ac 1
@@ -37,6 +37,7 @@ save v(acvdrv) v(acsup) v(xacsupply.follower_gate) v(xacsupply.reference)
 ac dec 40 10k 10G
 let rejection = vdb(acvdrv) - vdb(acsup)
 meas ac vdrv_psrr_db find rejection at=10e6
+set psrr_value = "$&vdrv_psrr_db"
 
 * peaking from the follower gate and from the reference to VDRV
 alter @vacsup[acmag] = 0
@@ -44,16 +45,19 @@ alter @iacgate[acmag] = 1
 ac dec 40 10k 10G
 let gate_db = db(v(acvdrv) / v(xacsupply.follower_gate))
 let gate_peaking_db = vecmax(gate_db) - gate_db[0]
+set gate_value = "$&gate_peaking_db"
 alter @iacgate[acmag] = 0
 alter @iacref[acmag] = 1
 ac dec 40 10k 10G
 let reference_db = db(v(acvdrv) / v(xacsupply.reference))
 let reference_peaking_db = vecmax(reference_db) - reference_db[0]
-let follower_peaking_db = gate_peaking_db
+let follower_peaking_db = $gate_value
 if reference_peaking_db > follower_peaking_db
   let follower_peaking_db = reference_peaking_db
 end
-print vdrv_psrr_db gate_peaking_db reference_peaking_db follower_peaking_db
+echo "vdrv_psrr_db = $psrr_value"
+echo "gate_peaking_db = $gate_value"
+print reference_peaking_db follower_peaking_db
 
 * idle output with no carrier
 save v(rfout)

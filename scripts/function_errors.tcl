@@ -54,15 +54,18 @@ proc function::check_cell {cell carrierPulses gatePulses windows nominal period}
     set cycles [per_cycle $carrierPulses $gatePulses]
 
     # Classify each carrier cycle as on, off or faulty
+    # Cycles before the first code window belong to the start of the carrier and are not judged.
+    set first [lindex $windows 0 0]
     set states {}
-    foreach widths $cycles {
-        if {[llength $widths] > 1} {
+    foreach widths $cycles pulse $carrierPulses {
+        set judged [expr {[lindex $pulse 0] >= $first}]
+        if {[llength $widths] > 1 && $judged} {
             dict incr counts extra [expr {[llength $widths] - 1}]
         }
         if {[llength $widths] == 0} {
             lappend states 0
         } elseif {abs([lindex $widths 0] / $nominal - 1) > $tolerance} {
-            dict incr counts partial
+            dict incr counts partial $judged
             lappend states x
         } else {
             lappend states 1

@@ -69,12 +69,19 @@ proc wakeup::run {path frequency {tail 40e-9}} {
     set high [expr {$final * 10 ** (0.5 / 20)}]
     set outputTime [last_outside $envelopeTimes $envelope $low $high]
 
-    # Bias nodes within 1 % of their final values
+    # Bias nodes within 1 % of their final values, averaged over each carrier period
+    # because the carrier current ripples VDRV by a few percent within a period.
     set biasTime $release
     foreach node {v(xdut.xcore.vcas) v(xdut.xcore.vdrv)} {
         set values [waves::column $columns $node]
-        set level [tail_mean $times $values [expr {$end - $tail}]]
-        set settled [last_outside $times $values [expr {$level * 0.99}] [expr {$level * 1.01}]]
+        set means {}
+        foreach stop $envelopeTimes {
+            set first [expr {max(0, [lsearch -sorted -real -bisect $times [expr {$stop - $period}]])}]
+            set last [expr {max($first, [lsearch -sorted -real -bisect $times $stop])}]
+            lappend means [tail_mean [lrange $times $first $last] [lrange $values $first $last] [lindex $times $first]]
+        }
+        set level [tail_mean $envelopeTimes $means [expr {$end - $tail}]]
+        set settled [last_outside $envelopeTimes $means [expr {$level * 0.99}] [expr {$level * 1.01}]]
         set biasTime [expr {max($biasTime, $settled)}]
     }
     return [dict create \

@@ -42,24 +42,24 @@ cfast_line fast_line VSS 40f
 cgclk_line gclk_line VSS 120f
 
 * sites, site k at row k/4 and column k mod 4
-xsite0 rowf0_line rows0_line coln0_line gclk_line ens0 VDD18 VSS dpa_site
-xsite1 rowf0_line rows0_line coln1_line gclk_line ens1 VDD18 VSS dpa_site
-xsite2 rowf0_line rows0_line coln2_line gclk_line ens2 VDD18 VSS dpa_site
-xsite3 rowf0_line rows0_line coln3_line gclk_line ens3 VDD18 VSS dpa_site
-xsite4 rowf1_line rows1_line coln0_line gclk_line ens4 VDD18 VSS dpa_site
-xsite5 rowf1_line rows1_line coln1_line gclk_line ens5 VDD18 VSS dpa_site
-xsite6 rowf1_line rows1_line coln2_line gclk_line ens6 VDD18 VSS dpa_site
-xsite7 rowf1_line rows1_line coln3_line gclk_line ens7 VDD18 VSS dpa_site
-xsite8 rowf2_line rows2_line coln0_line gclk_line ens8 VDD18 VSS dpa_site
-xsite9 rowf2_line rows2_line coln1_line gclk_line ens9 VDD18 VSS dpa_site
-xsite10 rowf2_line rows2_line coln2_line gclk_line ens10 VDD18 VSS dpa_site
-xsite11 rowf2_line rows2_line coln3_line gclk_line ens11 VDD18 VSS dpa_site
-xsite12 rowf3_line rows3_line coln0_line gclk_line ens12 VDD18 VSS dpa_site
-xsite13 rowf3_line rows3_line coln1_line gclk_line ens13 VDD18 VSS dpa_site
-xsite14 rowf3_line rows3_line coln2_line gclk_line ens14 VDD18 VSS dpa_site
-xsitel2 lsb2_line VSS VSS gclk_line ensl2 VDD18 VSS dpa_site
-xsitel1 lsb1_line VSS VSS gclk_line ensl1 VDD18 VSS dpa_site
-xsitel0 lsb0_line VSS VSS gclk_line ensl0 VDD18 VSS dpa_site
+xsite0 rowf0_line rows0_line coln0_line gclk_line PD ens0 VDD18 VSS dpa_site
+xsite1 rowf0_line rows0_line coln1_line gclk_line PD ens1 VDD18 VSS dpa_site
+xsite2 rowf0_line rows0_line coln2_line gclk_line PD ens2 VDD18 VSS dpa_site
+xsite3 rowf0_line rows0_line coln3_line gclk_line PD ens3 VDD18 VSS dpa_site
+xsite4 rowf1_line rows1_line coln0_line gclk_line PD ens4 VDD18 VSS dpa_site
+xsite5 rowf1_line rows1_line coln1_line gclk_line PD ens5 VDD18 VSS dpa_site
+xsite6 rowf1_line rows1_line coln2_line gclk_line PD ens6 VDD18 VSS dpa_site
+xsite7 rowf1_line rows1_line coln3_line gclk_line PD ens7 VDD18 VSS dpa_site
+xsite8 rowf2_line rows2_line coln0_line gclk_line PD ens8 VDD18 VSS dpa_site
+xsite9 rowf2_line rows2_line coln1_line gclk_line PD ens9 VDD18 VSS dpa_site
+xsite10 rowf2_line rows2_line coln2_line gclk_line PD ens10 VDD18 VSS dpa_site
+xsite11 rowf2_line rows2_line coln3_line gclk_line PD ens11 VDD18 VSS dpa_site
+xsite12 rowf3_line rows3_line coln0_line gclk_line PD ens12 VDD18 VSS dpa_site
+xsite13 rowf3_line rows3_line coln1_line gclk_line PD ens13 VDD18 VSS dpa_site
+xsite14 rowf3_line rows3_line coln2_line gclk_line PD ens14 VDD18 VSS dpa_site
+xsitel2 lsb2_line VSS VSS gclk_line PD ensl2 VDD18 VSS dpa_site
+xsitel1 lsb1_line VSS VSS gclk_line PD ensl1 VDD18 VSS dpa_site
+xsitel0 lsb0_line VSS VSS gclk_line PD ensl0 VDD18 VSS dpa_site
 
 * enable wires from each site to its P and N cells, about 200 um
 cens0 ens0 VSS 35f

@@ -70,6 +70,14 @@ test cell-6 {a cell that never turns on is wrong in every on cycle} -body {
     dict get [function::check_cell 0 [carrier] {} $windows 0.5e-9 1e-9] wrong
 } -result 12
 
+test cell-7 {a runt before the first code window is not judged} -body {
+    set pulses [gates [concat [range 0 9] [range 17 24]]]
+    lset pulses 0 1 0.25e-9
+    set late {{1e-9 127} {8e-9 0} {16e-9 127} {24e-9 -1}}
+    list [dict get [function::check_cell 0 [carrier] $pulses $late 0.5e-9 1e-9] partial] \
+        [dict get [function::check_cell 0 [carrier] $pulses $windows 0.5e-9 1e-9] partial]
+} -result {0 1}
+
 test codes-1 {a code above 127 fails} -body {
     waves::read_codes [file join $cases codes_garbled.codes]
 } -returnCodes error -match glob -result {*'200' is not a 7-bit code}
