@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - VDD33 ripple reaches VDRV through the unfiltered follower drain, giving -48 to -45 dBc.
      - serious
      - A second nfet_03v3_nvt cascodes the follower, with its gate on a filtered node (dpa_supply).
-     - Row supply_rejection (bench supply_ac, VDRV over VDD33 at 10 MHz at every corner) and row spur_vdd33.
+     - Row supply_rejection (the AC part of bench stability, VDRV over VDD33 at 10 MHz at every corner) and row spur_vdd33.
    * - 6
      - Power-down current was not measurable (d_cosim draws no current) and was not cut (native follower, divider foot).
      - serious

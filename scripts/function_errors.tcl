@@ -4,7 +4,10 @@ source [file join [file dirname [info script]] lib waves.tcl]
 
 namespace eval function {
     # Latest carrier rise, in carrier periods after the code's CLK edge, that may still show the old state
-    variable latency 1.6
+    # The site drives the new enable a retiming delay after the falling CLK edge (about 0.5 ns at ss
+    # and -40 C), the cell stores it on the next falling LOG edge, and the following LOG pulse is the
+    # first new one: 1.5 periods plus the site delay in the worst phase.
+    variable latency 2.5
     # Allowed gate width, as a share of the median full pulse
     variable tolerance 0.15
 }

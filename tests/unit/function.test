@@ -41,7 +41,7 @@ test cell-1 {a clean cell has no error, with one cycle of latency} -body {
     set on [concat [range 0 9] [range 17 24]]
     set counts [function::check_cell 0 [carrier] [gates $on] $windows 0.5e-9 1e-9]
     list [dict get $counts wrong] [dict get $counts partial] [dict get $counts extra] [dict get $counts changes] [dict get $counts checked]
-} -result {0 0 0 0 18}
+} -result {0 0 0 0 15}
 
 test cell-2 {a half-width pulse is partial} -body {
     set pulses [gates [concat [range 0 9] [range 17 24]]]
@@ -66,9 +66,9 @@ test cell-5 {a cell that turns on and off again within a code counts two extra c
     list [dict get $counts changes] [dict get $counts wrong]
 } -result {2 1}
 
-test cell-6 {a cell that never turns on is wrong in every on cycle} -body {
+test cell-6 {a cell that never turns on is wrong in every judged on cycle} -body {
     dict get [function::check_cell 0 [carrier] {} $windows 0.5e-9 1e-9] wrong
-} -result 12
+} -result 10
 
 test cell-7 {a runt before the first code window is not judged} -body {
     set pulses [gates [concat [range 0 9] [range 17 24]]]
