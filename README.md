@@ -42,7 +42,33 @@ The bias nodes need about 400 ns to settle after power-down release, and the fas
 
 ## Results
 
-Results are filled in from the runs named beside them. A figure not yet met is listed in signoff/pending.
+Every figure below comes from the schematic netlists (no layout is drawn yet), and the Run column names the run that made it. A figure that misses its limit is listed in signoff/pending with its reason. Full run means `signoff run signoff/dubhe_polar.toml` on commit 4a21cb2, and sim means `signoff sim signoff/dubhe_polar.toml BENCH --corner C` on the tree of the commit named.
+
+| Row | Limit | Result | Corner | Run |
+|---|---|---|---|---|
+| Function: missing, extra or partial pulses, second changes over 64 codes | 0 | 0 (18,666 cycles checked) | tt | full run |
+| Function, all corners | 0 | 0 at tt, ss and ff (ss recounted with the latency of the next commit) | all | full run |
+| Output power at full code | at least 8 dBm | 11.0 dBm (8.4 dBm at ss and 85 C, 12.9 dBm at ff and -40 C) | all, three temperatures | full run |
+| DC power at full code, both rails | at most 60 mW | 71.5 mW, not met | tt | full run |
+| Drain peak | at most 5.5 V | 5.59 V at ff and -40 C, not met | ff | full run |
+| Drain efficiency (stretch) | at least 30 % | 26.2 % | tt | full run |
+| Amplitude INL, 15 thermometer and 8 binary codes | at most 2 LSB | 0.65 LSB | tt | sim, 89a56ea |
+| Spur from 50 mV, 10 MHz on VDD18 | at most -45 dBc | -36.6 dBc (-31.8 dBc at ss), not met | tt | full run |
+| Spur from 50 mV, 10 MHz on VDD33 | at most -45 dBc | -37.2 dBc, not met | tt | sim, 89a56ea |
+| Wake-up to within 0.5 dB, 64-clock strap | at most 1000 ns | 571 ns | tt | sim, 89a56ea |
+| Bias nodes within 1 % after release | at most 1000 ns | 596 ns (recounted per carrier period by the measure of 4a21cb2) | tt | sim, 89a56ea |
+| Power-down current, both rails | at most 20 uA | 4.6 uA (2.6 uA VDD18, 2.0 uA VDD33) | ff, 85 C | sim, 4a21cb2 |
+| Highest current-source drain in power-down | at most 1.98 V | 0.20 V | ff, 85 C | sim, 4a21cb2 |
+| Follower peaking | at most 3 dB | 0 dB | tt | sim, 4a21cb2 |
+| Output with the carrier removed | at most -40 dBm | -48.3 dBm | tt | sim, 4a21cb2 |
+| VDRV over VDD33 at 10 MHz | at most -45 dB | -41.8 dB, not met | tt | sim, 4a21cb2 |
+| Shortest and longest gate pulse over the enable sweep | 0.95 to 1.05 of the median | 0.998 and 1.003 | tt | sim, 17bd4b2 |
+| Current per unit, cells of 1, 2, 4, 8 units and the replica | spread at most 0.5 % | 1.8 %, not met | tt | sim, 000bc9b |
+| Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | none | sim, 4a21cb2 |
+
+The mismatch, model and OpenROAD flow rows are not built yet and are listed in signoff/pending, as are the layout and the extracted rows.
+
+Each whole-circuit run prints the CPU seconds per simulated nanosecond of its own log. With eight runs sharing eight cores, the function bench took 2.3 s/ns (reltol 1e-2), pout 3.2 s/ns with the gate-level logic (reltol 5e-3), and the ripple and INL benches 4.4 to 4.5 s/ns (reltol 2e-3).
 
 ## Running
 
