@@ -64,7 +64,9 @@ Every figure below comes from the schematic netlists (no layout is drawn yet) an
 | Current per unit, cells of 1, 2, 4, 8 units and the replica | spread at most 0.5 % | 1.8 % | 7.8 % | 2.5 % |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | |
 
-The wake-up rows (wake-up time and bias settling) were measured at tt by `signoff sim signoff/dubhe_polar.toml wakeup --corner tt` on commit 89a56ea: 571 ns to within 0.5 dB and 596 ns for the bias nodes (recounted per carrier period by the measure of commit 4a21cb2), against 1000 ns each.
+The wake-up rows, from the same run, are met at every corner: 570 to 571 ns from power-down release to within 0.5 dB of the final amplitude, and 591 to 603 ns until both bias nodes are within 1 % of their final values, against 1000 ns each.
+
+That run took about 95 minutes on 8 cores (93 minutes of specification rows and 75 s of planted faults), above the 60 minutes that the plan allows, so the benches must be shortened before more are added. It ended in SIGNOFF FAIL on two items that the next commit lists or retargets: the enable sweep at ss (0.923) and the planted slave-clock fault, which was aimed at the row that now fails at ss and now aims at the same sweep at tt alone.
 
 The mismatch, model and OpenROAD flow rows are not built yet and are listed in signoff/pending, as are the layout and the extracted rows.
 
