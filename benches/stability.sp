@@ -22,7 +22,7 @@ racsup acvdd33 acpin33 0.2
 vacpd acpd 0 0
 vacfast acfast 0 0
 xacbias acpin33 vdd18 0 acpd acfast acvcas acpdh acpdhb acfasth acfasthb dpa_bias
-xacsupply acpin33 0 acpdh acfasth acfasthb acvdrv dpa_supply
+xacsupply acpin33 0 acpdh acfasth acfasthb acvcas acvdrv acvdrv dpa_supply
 * rail load: 4 mA at 1.68 V and two 1 pF carrier lines switched at 0.9 GHz, seen as 1/(f C) each
 racload acvdrv 0 420
 racline1 acvdrv 0 1111
