@@ -436,9 +436,9 @@ model=res_high_po
 spiceprefix=X
 }
 C {lab_pin.sym} 880 570 0 0 {name=l88 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 880 630 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 630 0 0 {name=l89 sig_type=std_logic lab=divider_bottom}
 C {lab_pin.sym} 860 600 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {bottom leg of a 22 kohm divider, about 4 kohm source for the fast settle} 930 640 0 0 0.2 0.2 {}
+T {bottom leg of a 22 kohm divider, about 4 kohm source} 930 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1240 600 0 0 {name=RF
 W=1
 L=91
@@ -513,3 +513,83 @@ C {lab_pin.sym} 2660 600 0 1 {name=l105 sig_type=std_logic lab=PDH}
 C {lab_pin.sym} 2700 630 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2700 600 0 0 {name=l107 sig_type=std_logic lab=VSS}
 T {power-down pull-down} 2730 640 0 0 0.2 0.2 {}
+T {Fast-settle divider, a quarter of the divider, on only while FAST is high} 0 720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 860 0 0 {name=MNB
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 180 830 0 0 {name=l201 sig_type=std_logic lab=divider_bottom}
+C {lab_pin.sym} 140 860 0 1 {name=l202 sig_type=std_logic lab=PDHB}
+C {lab_pin.sym} 180 890 0 0 {name=l203 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 860 0 0 {name=l204 sig_type=std_logic lab=VSS}
+T {foot, matched to MNBF at a quarter of its current} 210 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 860 0 0 {name=MPHF
+W=20
+L=0.5
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 540 830 0 0 {name=l205 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 500 860 0 1 {name=l206 sig_type=std_logic lab=FASTHB}
+C {lab_pin.sym} 540 890 0 0 {name=l207 sig_type=std_logic lab=fast_top}
+C {lab_pin.sym} 540 860 0 0 {name=l208 sig_type=std_logic lab=VDD33}
+T {4 x MPH at 4 x current: same ratio at every corner} 570 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 880 860 0 0 {name=R1F
+W=1
+L=14.7
+mult=4
+model=res_high_po
+spiceprefix=X
+}
+C {lab_pin.sym} 880 830 0 0 {name=l209 sig_type=std_logic lab=fast_top}
+C {lab_pin.sym} 880 890 0 0 {name=l210 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 860 860 0 1 {name=l211 sig_type=std_logic lab=VSS}
+T {4 x R1 in parallel} 930 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1240 860 0 0 {name=R2F
+W=1
+L=47.4
+mult=4
+model=res_high_po
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 830 0 0 {name=l212 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1240 890 0 0 {name=l213 sig_type=std_logic lab=fast_bottom}
+C {lab_pin.sym} 1220 860 0 1 {name=l214 sig_type=std_logic lab=VSS}
+T {4 x R2 in parallel: 1 kohm source for the 284 ns fast settle} 1290 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 860 0 0 {name=MNBF
+W=10
+L=0.5
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 830 0 0 {name=l215 sig_type=std_logic lab=fast_bottom}
+C {lab_pin.sym} 1580 860 0 1 {name=l216 sig_type=std_logic lab=FASTH}
+C {lab_pin.sym} 1620 890 0 0 {name=l217 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 860 0 0 {name=l218 sig_type=std_logic lab=VSS}
+T {fast divider foot} 1650 900 0 0 0.2 0.2 {}
