@@ -394,7 +394,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1020 0 0 {name=MNF
 W=2
 L=0.5
 nf=1
-mult=12
+mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -408,12 +408,12 @@ C {lab_pin.sym} 540 990 0 0 {name=l84 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 500 1020 0 1 {name=l85 sig_type=std_logic lab=FASTH}
 C {lab_pin.sym} 540 1050 0 0 {name=l86 sig_type=std_logic lab=follower_gate}
 C {lab_pin.sym} 540 1020 0 0 {name=l87 sig_type=std_logic lab=VSS}
-T {fast-settle switch, n side, 12 x for CF} 570 1060 0 0 0.2 0.2 {}
+T {fast-settle switch, n side, wide for CF} 570 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1020 0 0 {name=MPF
 W=4
 L=0.5
 nf=1
-mult=12
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -427,7 +427,7 @@ C {lab_pin.sym} 900 990 0 0 {name=l88 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 860 1020 0 1 {name=l89 sig_type=std_logic lab=FASTHB}
 C {lab_pin.sym} 900 1050 0 0 {name=l90 sig_type=std_logic lab=follower_gate}
 C {lab_pin.sym} 900 1020 0 0 {name=l91 sig_type=std_logic lab=VDD33}
-T {fast-settle switch, p side, 12 x for CF} 930 1060 0 0 0.2 0.2 {}
+T {fast-settle switch, p side, small: its well couples VDD33 into the gate} 930 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1020 0 0 {name=CF
 W=30 L=30 MF=12 model=cap_mim_m3_1 spiceprefix=X
 }
