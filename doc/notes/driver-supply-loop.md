@@ -39,7 +39,7 @@ The loop in AC was run with the AC part of the stability bench copied into a dec
 | ss at 85 C | -44.1 dB | 1.7 dB | | | 0 dB |
 | ff at -40 C | -48.6 dB | 33.4 dB | 0.32 MHz | 63 degrees | 1.9 dB |
 
-The whole stability bench, with its transient part, was not run to its end here.
+The AC part of the whole stability bench (`signoff sim signoff/dubhe_polar.toml stability --corner tt`) printed -47.8 dB, 0 dB of peaking, 29.0 dB of loop gain, 0.18 MHz and 76 degrees before its transient part was stopped unfinished, so that bench gave no figure to signoff.
 
 A fixed-seed mismatch run of 30 copies of dpa_supply at tt (seed 11, `ngspice -b`) gave sigma(VDRV) of 18.1 mV and sigma of the reference current into the replica of 1.3 %. At about 1.3 /V that is 2.4 % of the unit current for every cell together, 7 % at 3 sigma. Sixty separate unit devices at the same bias (seed 7) gave sigma(I)/I of 4.4 % for one unit, so the four-unit replica alone contributes 2.2 %.
 
