@@ -6,12 +6,20 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dubhe_polar.toml
+CONFIGS := signoff/dubhe_polar.toml signoff/dpa_array.toml
 
-.PHONY: all netlists logic test check typical rowf-delay clean
+.PHONY: all netlists array logic test check typical rowf-delay clean
 
-all: netlists logic
+all: netlists array logic
 
 netlists: $(NETLISTS)
+
+# Schematic of the drawn array, with the leaf cells that it holds
+array: build/array/dpa_array.spice
+
+build/array/dpa_array.spice: spice/dpa_array.spice build/xschem/dpa_site.spice build/xschem/dpa_cell.spice
+	@mkdir -p build/array
+	cat $^ > $@
 
 # Netlist one leaf cell
 # xschem writes no parameters on the .subckt line of a top cell, so the weight
@@ -45,7 +53,7 @@ rowf-delay: all
 	cd build/rowf_delay && signoff sim signoff/dubhe_polar.toml function --corner tt | tee rowf_delay.log
 
 check: all test
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
