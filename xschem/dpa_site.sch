@@ -331,7 +331,7 @@ T {minimum} 640 860 0 0 0.2 0.2 {}
 T {line driver, held low in power-down so that no cell input sits above the unpowered VDRV} 1000 440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 550 0 0 {name=MP13
 L=0.15
-W=2.52
+W=5.04
 nf=1
 mult=1
 model=pfet_01v8
@@ -341,10 +341,10 @@ C {lab_pin.sym} 1020 580 0 0 {name=l105 sig_type=std_logic lab=ensp}
 C {lab_pin.sym} 1020 520 0 0 {name=l106 sig_type=std_logic lab=VDD18}
 C {lab_pin.sym} 980 550 0 0 {name=l107 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1020 550 0 0 {name=l108 sig_type=std_logic lab=VDD18}
-T {series pair, drives two flop inputs and about 300 um of wire} 1040 560 0 0 0.2 0.2 {}
+T {series pair, drives two flop inputs and about 300 um of wire with a short edge at ss and -40 C} 1040 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 650 0 0 {name=MP14
 L=0.15
-W=2.52
+W=5.04
 nf=1
 mult=1
 model=pfet_01v8
@@ -357,7 +357,7 @@ C {lab_pin.sym} 1020 650 0 0 {name=l112 sig_type=std_logic lab=VDD18}
 T {series pair} 1040 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=MN13
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 model=nfet_01v8
