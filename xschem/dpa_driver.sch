@@ -9,8 +9,8 @@ C {opin.sym} -160 -380 0 0 {name=p2 lab=LOG}
 C {iopin.sym} -200 -340 0 0 {name=p3 lab=VDRV}
 C {iopin.sym} -200 -300 0 0 {name=p4 lab=VSS}
 T {Carrier pre-driver} -220 -520 0 0 0.5 0.5 {}
-T {The LOG high time is set by R2/R1: R2 of 0.35 x 35 um gives a CS gate conduction near 37 %.} -220 -470 0 0 0.25 0.25 {}
-T {A shorter R2 narrows the pulse, by about 0.3 points per um of R2.} -220 -445 0 0 0.25 0.25 {}
+T {The LOG high time is set by R2/R1: R2 of 0.35 x 36.5 um gives a CS gate conduction of 36 to 39 %.} -220 -470 0 0 0.25 0.25 {}
+T {A shorter R2 narrows the pulse, by about 0.25 points per um of R2.} -220 -445 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=IN}
@@ -29,14 +29,14 @@ T {0.35 x 20 um, 21 kohm: holds G1 near the} 60 -240 0 0 0.18 0.18 {}
 T {trip point of stage 1; high-pass corner 27 MHz} 60 -222 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 200 150 0 0 {name=R2
 W=0.35
-L=35
+L=36.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 120 0 1 {name=l6 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 200 180 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 150 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {Duty: 0.35 x 35 um, 35 kohm; pulls G1 below} 60 210 0 0 0.18 0.18 {}
+T {Duty: 0.35 x 36.5 um, 37 kohm; pulls G1 below} 60 210 0 0 0.18 0.18 {}
 T {the trip point, so O1 is high longer and LOG shorter} 60 228 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -150 0 0 {name=MP1
 L=0.15
