@@ -32,7 +32,7 @@ With the cell timing bench, the shortest and longest gate pulses over the sweep 
 
 | Corner | tt | ss | ff |
 |---|---|---|---|
-| Shortest, of the median | 0.994 | 0.994 | 0.996 |
-| Longest, of the median | 1.008 | 1.008 | 1.007 |
+| Shortest, of the median | 0.994 | 0.993 | 0.996 |
+| Longest, of the median | 1.007 | 1.007 | 1.008 |
 
-These come from `signoff sim signoff/dubhe_polar.toml cell_timing --corner tt,ss -j 2` and `--corner ff` on the design of commit 0265ae0.
+These come from `signoff sim signoff/dubhe_polar.toml cell_timing --corner tt,ss -j 2` and `signoff sim tests/crossed/crossed.toml cell_timing --corner ff,ss_hot -j 2` on commit 7f7a979.

@@ -15,13 +15,13 @@ The load on LOG is the line (four sections of 5 ohm and 25 fF), the clock inputs
 
 ## Duty
 
-The gate conduction is set by R2/R1. R2 pulls the input of stage 1 below its trip point, so stage 1 is high for longer and LOG, three inversions later, for less. With R1 of 0.35 x 20 um and R2 of 0.35 x 35 um, the cell timing bench reads:
+The gate conduction is set by R2/R1. R2 pulls the input of stage 1 below its trip point, so stage 1 is high for longer and LOG, three inversions later, for less. R1 is 0.35 x 20 um and R2 0.35 x 36.5 um. The gate drive of the cells narrows the pulse by 1.5 to 4 points against LOG, most at ss and 85 C, so R2 centres the conduction between the crossed corners (note "Gate drive of equal delay for every weight", section "Conduction across corners"). The cell timing bench reads:
 
-| Corner | tt | ss | ff |
-|---|---|---|---|
-| CS gate conduction at half of VDRV | 37.2 % | 36.5 % | 36.9 % |
+| Corner | tt | ss | ff | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| CS gate conduction at half of VDRV | 37.5 % | 36.9 % | 37.2 % | 35.8 % | 39.1 % |
 
-These come from `signoff sim signoff/dubhe_polar.toml cell_timing --corner tt,ss -j 2` and `--corner ff`, with VDRV held at 1.65 V at every corner. One micrometre of R2 moves the conduction by about 0.3 points (0.35 x 32 um gave 36.8 % at tt in a scratch deck with the same load).
+These come from `signoff sim signoff/dubhe_polar.toml cell_timing --corner tt,ss -j 2` and `signoff sim tests/crossed/crossed.toml cell_timing --corner ff,ss_hot -j 2` (then ff_cold) on commit 7f7a979, with VDRV held at 1.65 V at every corner. One micrometre of R2 moves the conduction by about 0.25 points (scratch decks with the same load, not kept).
 
 ## Rail current
 
