@@ -33,7 +33,7 @@ The enable is high for less than a clock period, because the site's line driver 
 | rail_ma | 2.14 | 2.06 | 2.30 | 2.17 | 2.09 | 2.30 | 2.07 | 2.29 |
 | gate_delay_ps | 100.0 | 131.3 | 77.8 | 125.1 | 81.4 | 77.8 | 131.2 | 77.7 |
 
-Both spreads stay below 0.002 ps at every corner. The two halves draw 4.27 mA from VDRV at tt, against a budget of 4.5 mA. The figures come from commit 7f7a979: `signoff sim signoff/dubhe_polar.toml cell_timing --corner tt,ss -j 2` for tt and ss, and `signoff sim tests/crossed/crossed.toml cell_timing --corner NAME` for the others, two corners at a time. VDRV stays at 1.65 V at every corner, so ff_hot_low differs from ff only in its logic supply.
+Both spreads stay below 0.002 ps at every corner. The two halves draw 4.27 mA from VDRV at tt, against a budget of 4.5 mA. The figures come from commit 7f7a979: `signoff sim signoff/dubhe_polar.toml cell_timing --corner tt,ss -j 2` for tt and ss, and `signoff sim tests/crossed/crossed.toml cell_timing --corner NAME` for the others, two corners at a time. VDRV stays at 1.65 V at every corner, so ff_hot_low differs from ff only in its logic supply. With VDRV at 1.8 V (`--corner tt --at vdrv=1.8`) the conduction reads 37.6 % and one half draws 2.38 mA, 4.75 mA for both halves.
 
 ## Run time and tolerances
 
