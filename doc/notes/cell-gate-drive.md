@@ -18,7 +18,7 @@ The cell has 43 device instances where the first had 33, about 360 more in the w
 
 The first cell drove its CS gate through one NAND per cell and an inverter with m = units. An 8-unit NAND drove eight times the load of a 1-unit one, and the function bench at tt placed the gate pulse 97 to 104 ps after LOG for 8 units against 47 ps for 1 unit, with the 1-unit pulse 32 ps shorter.
 
-A gate steered straight from LOG through a transmission gate per unit gave equal delays and drew the least current, but at ss and -40 C the transmission gate barely conducts near mid-rail (the two thresholds add up to more than VDRV). The CS gate then reached its top level about 100 ps late, and the fundamental current of an 8-unit cell fell by 1.4 dB at ss against a local inverter (scratch deck with the pre-driver and a loaded line, not kept). Low-threshold transmission gates recovered less than 0.1 dB of that.
+A gate steered straight from LOG through a transmission gate per unit gave equal delays and drew the least current, but at ss and -40 C the transmission gate barely conducts near mid-rail (the two thresholds add up to more than VDRV). The CS gate then reached its top level about 100 ps late, and the fundamental current of an 8-unit cell at ss fell 1.8 dB below that of a local inverter, 1.4 dB more than its narrower conduction explains (scratch deck with the pre-driver and a loaded line, not kept). Low-threshold transmission gates recovered less than 0.1 dB of that.
 
 With one inverter pair per cell for the enable, LOG coupled into it through all the slices, eight times more in an 8-unit cell than in a 1-unit one (0.14 V against 0.02 V on each LOG edge at tt). The gate pulse then grew with the weight, from 408.1 ps at 1 unit to 417.9 ps at 8 units (cell timing bench at tt). One inverter pair per unit removed it.
 
