@@ -21,7 +21,7 @@ lacsup acsup acvdd33 1n
 racsup acvdd33 acpin33 0.2
 vacpd acpd 0 0
 vacfast acfast 0 0
-xacbias acpin33 vdd18 0 acpd acfast acvcas acpdh acpdhb acfasth acfasthb dpa_bias
+xacbias acpin33 vdd18 0 acpd acfast acvcas acpdh acfasth acfasthb dpa_bias
 xacsupply acpin33 0 acpdh acfasth acfasthb acvcas acvdrv acvdrv dpa_supply
 racload acvdrv 0 380
 cacload acvdrv 0 100f
@@ -31,7 +31,7 @@ iacref 0 xacsupply.reference dc 0 ac 0
 
 * a second copy with the loop opened at the replica gate for the loop gain: the inductor
 * closes it at DC and the capacitor injects the test signal
-xloopbias acpin33 vdd18 0 acpd acfast loopvcas looppdh looppdhb loopfasth loopfasthb dpa_bias
+xloopbias acpin33 vdd18 0 acpd acfast loopvcas looppdh loopfasth loopfasthb dpa_bias
 xloopsupply acpin33 0 looppdh loopfasth loopfasthb loopvcas loopvdrv loopsense dpa_supply
 rloopload loopvdrv 0 380
 cloopload loopvdrv 0 100f

@@ -11,7 +11,7 @@ lpkg18 sup18 pkg18 1n
 rpkg18 pkg18 vdd18 0.2
 rpd pdsrc pd 50
 rfast fastsrc fast 50
-xbias vdd33 vdd18 0 pd fast vcas pdh pdhb fasth fasthb dpa_bias
+xbias vdd33 vdd18 0 pd fast vcas pdh fasth fasthb dpa_bias
 xsupply vdd33 0 pdh fasth fasthb vcas vdrv vdrvp dpa_supply
 
 * cascode gates of the 254 units of both halves, their current sources off
@@ -54,16 +54,13 @@ xrelease release33 release18 releasepd releasefast release_vdrv release_vcas sup
 .tran 50p 3.5u
 .control
 save v(poweron_vdrv) v(poweron_vcas) v(release_vdrv) v(release_vcas) v(poweron33) i(vpoweron33)
-save @m.xpoweron.xsupply.xmnr1.msky130_fd_pr__nfet_01v8[id] @m.xpoweron.xsupply.xmnr2.msky130_fd_pr__nfet_01v8[id]
-save @m.xpoweron.xsupply.xmnr3.msky130_fd_pr__nfet_01v8[id] @m.xpoweron.xsupply.xmnr4.msky130_fd_pr__nfet_01v8[id]
-save @m.xrelease.xsupply.xmnr1.msky130_fd_pr__nfet_01v8[id] @m.xrelease.xsupply.xmnr2.msky130_fd_pr__nfet_01v8[id]
-save @m.xrelease.xsupply.xmnr3.msky130_fd_pr__nfet_01v8[id] @m.xrelease.xsupply.xmnr4.msky130_fd_pr__nfet_01v8[id]
+save @m.xpoweron.xsupply.xmnrc.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xrelease.xsupply.xmnrc.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xpoweron.xsupply.xmph.msky130_fd_pr__pfet_g5v0d10v5[id]
 run
 
-* current into the replica, the reference current as delivered
-let poweron_reference = @m.xpoweron.xsupply.xmnr1.msky130_fd_pr__nfet_01v8[id] + @m.xpoweron.xsupply.xmnr2.msky130_fd_pr__nfet_01v8[id] + @m.xpoweron.xsupply.xmnr3.msky130_fd_pr__nfet_01v8[id] + @m.xpoweron.xsupply.xmnr4.msky130_fd_pr__nfet_01v8[id]
-let release_reference = @m.xrelease.xsupply.xmnr1.msky130_fd_pr__nfet_01v8[id] + @m.xrelease.xsupply.xmnr2.msky130_fd_pr__nfet_01v8[id] + @m.xrelease.xsupply.xmnr3.msky130_fd_pr__nfet_01v8[id] + @m.xrelease.xsupply.xmnr4.msky130_fd_pr__nfet_01v8[id]
+* current through the replica cascode, the reference current as delivered
+let poweron_reference = @m.xpoweron.xsupply.xmnrc.msky130_fd_pr__nfet_g5v0d10v5[id]
+let release_reference = @m.xrelease.xsupply.xmnrc.msky130_fd_pr__nfet_g5v0d10v5[id]
 let poweron_follower = abs(@m.xpoweron.xsupply.xmph.msky130_fd_pr__pfet_g5v0d10v5[id])
 
 * figures of the settled power-on case

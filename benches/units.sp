@@ -16,7 +16,7 @@ vpd pdsrc 0 0
 rpd pdsrc pd 50
 vfast fastsrc 0 0
 rfast fastsrc fast 50
-xbias vdd33 vdd18 0 pd fast vcas pdh pdhb fasth fasthb dpa_bias
+xbias vdd33 vdd18 0 pd fast vcas pdh fasth fasthb dpa_bias
 xsupply vdd33 0 pdh fasth fasthb vcas vdrv vdrvp dpa_supply
 
 * rail distribution to the two halves, as in the core; the replica senses the P half
@@ -56,7 +56,7 @@ xcell8 ens log out8 vcas vdrvn 0 dpa_cell units=8
 .control
 save i(vout1) i(vout2) i(vout4) i(vout8) v(vdrv) v(vdrvp) v(vdrvn) v(vcas) v(xcell8.d) v(xsupply.reference) v(xsupply.follower_gate)
 save @m.xsupply.xmnr1.msky130_fd_pr__nfet_01v8[id] @m.xsupply.xmnr2.msky130_fd_pr__nfet_01v8[id]
-save @m.xsupply.xmnr3.msky130_fd_pr__nfet_01v8[id] @m.xsupply.xmnr4.msky130_fd_pr__nfet_01v8[id]
+save @m.xsupply.xmnr3.msky130_fd_pr__nfet_01v8[id]
 run
 
 * average over the last 20 ns, 18 carrier periods
@@ -67,7 +67,6 @@ meas tran i8 avg i(vout8) from=20n to=40n
 meas tran ir1 avg @m.xsupply.xmnr1.msky130_fd_pr__nfet_01v8[id] from=20n to=40n
 meas tran ir2 avg @m.xsupply.xmnr2.msky130_fd_pr__nfet_01v8[id] from=20n to=40n
 meas tran ir3 avg @m.xsupply.xmnr3.msky130_fd_pr__nfet_01v8[id] from=20n to=40n
-meas tran ir4 avg @m.xsupply.xmnr4.msky130_fd_pr__nfet_01v8[id] from=20n to=40n
 meas tran vdrv_v avg v(vdrv) from=20n to=40n
 meas tran rail_v avg v(vdrvn) from=20n to=40n
 meas tran sense_v avg v(vdrvp) from=20n to=40n
@@ -84,10 +83,10 @@ let units[0] = i1
 let units[1] = i2/2
 let units[2] = i4/4
 let units[3] = i8/8
-let units[4] = (ir1 + ir2 + ir3 + ir4)/4
+let units[4] = (ir1 + ir2 + ir3)/3
 let unit_current_ua = mean(units)*1e6
 let replica_unit_ua = units[4]*1e6
-let reference_ua = (ir1 + ir2 + ir3 + ir4)*1e6
+let reference_ua = (ir1 + ir2 + ir3)*1e6
 let unit_spread_pct = 100*(vecmax(units) - vecmin(units))/mean(units)
 let weight_spread_pct = 100*(vecmax(units[0,3]) - vecmin(units[0,3]))/mean(units[0,3])
 print unit_current_ua replica_unit_ua reference_ua unit_spread_pct weight_spread_pct

@@ -24,7 +24,7 @@ proc mismatch::deck {header netlist} {
 
     lappend lines "* supplies and controls, bias running" \
         "vsup33 vdd33 0 {vdd33}" "vsup18 vdd18 0 {vdd}" "vpd pd 0 0" "vfast fast 0 0" \
-        "xbias vdd33 vdd18 0 pd fast vcas pdh pdhb fasth fasthb dpa_bias" \
+        "xbias vdd33 vdd18 0 pd fast vcas pdh fasth fasthb dpa_bias" \
         "xsupply vdd33 0 pdh fasth fasthb vcas vdrv vdrv dpa_supply" ""
 
     lappend lines "* rail load of the two pre-drivers and the cell logic at the carrier" \

@@ -82,7 +82,7 @@ censl1 ensl1 VSS 35f
 censl0 ensl0 VSS 35f
 
 * cascode bias and driver supply
-xbias VDD33 VDD18 VSS PD fast_line vcas pdh pdhb fasth fasthb dpa_bias
+xbias VDD33 VDD18 VSS PD fast_line vcas pdh fasth fasthb dpa_bias
 xsupply VDD33 VSS pdh fasth fasthb vcas vdrv vdrvp dpa_supply
 
 * bias distribution to the two halves
