@@ -40,8 +40,15 @@ cloopbreak loopsense loopinject 1
 vloopinject loopinject 0 dc 0 ac 0
 
 .control
+* operating point of the supply copy, which shows the corner's supplies
+save v(acvdrv) v(acsup) v(acpin33) v(acvcas) v(xacsupply.follower_gate) v(xacsupply.reference) v(loopvdrv) v(loopsense)
+op
+let ac_vdd33_v = v(acpin33)
+let ac_vdrv_v = v(acvdrv)
+let ac_vcas_v = v(acvcas)
+print ac_vdd33_v ac_vdrv_v ac_vcas_v
+
 * rejection of VDD33 ripple at 10 MHz
-save v(acvdrv) v(acsup) v(xacsupply.follower_gate) v(xacsupply.reference) v(loopvdrv) v(loopsense)
 ac dec 40 10k 10G
 let rejection = vdb(acvdrv) - vdb(acsup)
 meas ac vdrv_psrr_db find rejection at=10e6

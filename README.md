@@ -21,7 +21,7 @@ dubhe-polar is a 7-bit digitally controlled power amplifier for the envelope pat
 
 Each half holds 15 thermometer cells of 8 units in a 4 by 4 grid and three binary cells of 4, 2 and 1 units that share the sixteenth site. A site decodes its enable as ROWF | (ROWS & COLN) and retimes it on the falling edge of the gated code clock, 4.4 ns after the decoder updates, so the decode glitch of a row handover never reaches a cell. Each cell then stores the enable in a flip-flop clocked by the falling edge of its own carrier line LOG and gates LOG with it. A cell therefore turns on or off only while its carrier is low and never emits a partial pulse. A disabled cell steers the carrier into a dummy gate of the same size, so the carrier line and the driver rail see the same load at every code.
 
-The driver rail VDRV comes from a cascoded nfet_03v3_nvt source follower on VDD33, whose gate is a replica reference (a reference current into a diode-connected copy of the unit current source under a diode-connected native device) filtered through res_high_po and MIM capacitance. VDRV is the high level of every current-source gate, so it sets each unit's on-current as a mirror ratio of the reference, independent of both rails to first order.
+The driver rail VDRV comes from a cascoded nfet_03v3_nvt source follower on VDD33, whose gate is driven through res_high_po and MIM capacitance by a replica loop: a reference current flows into three unit current sources under a copy of the cell cascode, with their gates on the rail at the cells. VDRV is the high level of every current-source gate, so the loop sets each unit's on-current as a third of the reference, independent of both rails to first order.
 
 ## Ports
 

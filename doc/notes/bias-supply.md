@@ -1,7 +1,7 @@
 # Cascode bias and driver supply, first cut
 
 ## Cascode gate voltage
-The nfet_g5v0d10v5 cascode of 1 um per unit needs a gate-source voltage of about 1.9 V at 100 uA with its body at VSS, so VCAS had to be 2.9 V at tt, and an idle cell's thin-oxide drain then rose to 2.07 V. The cascode is now 3 um per unit (1.4 V at 100 uA) and VCAS is 0.75 of VDD33.
+The nfet_g5v0d10v5 cascode of 1 um per unit needs a gate-source voltage of about 1.9 V at 100 uA with its body at VSS, so VCAS had to be 2.9 V at tt, and an idle cell's thin-oxide drain then rose to 2.07 V. The cascode is now 3 um per unit (1.4 V at 100 uA) and VCAS was set to 0.75 of VDD33. It later moved to 0.78 of VDD33, for the reason given in Driver supply: replica loop and reference (Design).
 
 ## Reference current
 A plain res_high_po from VDD33 spread the reference more than two times across the corners, because the sheet resistance alone moves 1.41 times between ss at 85 C and ff at -40 C and the headroom at 3.0 V adds more. The reference is now self-referenced: a 1:2 pfet mirror feeds a native diode over the replica, and a native sense follower puts Vgs(replica) minus Vgs(native) across a res_high_po. A weak pull-up and a kick device start it from the all-off power-down state. The unit current still spreads 1.67 times from ss at 85 C and 3.0 V to ff at -40 C and 3.6 V, against a budget of 1.5 times.

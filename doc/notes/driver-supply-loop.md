@@ -1,11 +1,15 @@
 # Driver supply: replica loop and reference
 
 ## Design
-The unit current is a copy of the reference current. The reference delivers its current into four unit devices (nfet_01v8, W 0.42, L 0.3, each its own instance) that stand under a copy of the cell cascode (nfet_g5v0d10v5, W 3, L 0.5, one per unit, gate on VCAS). The node where the reference meets the replica cascode (reference) drives the follower gate through the res_high_po and MIM filter, and the replica gates sit on the rail at the cells (VDRV_SENSE, wired to the P half after its 0.5 ohm distribution). The loop therefore sets VDRV to the gate voltage at which a unit carries a quarter of the reference current, with its drain at the cells' own level. The follower filter is the dominant pole of the loop.
+The unit current is a copy of the reference current. The reference flows into three unit devices (nfet_01v8, W 0.42, L 0.3, each its own instance) that stand under a copy of the cell cascode (nfet_g5v0d10v5, W 3, L 0.5, one per unit, gate on VCAS). The replica gates sit on the rail at the cells (VDRV_SENSE, wired to the P half after its 0.5 ohm distribution). The node where the reference meets the replica branch (reference) drives the follower gate through RF (1.5 Mohm) and CF (14.4 pF), which set the dominant pole of the loop. The loop therefore holds VDRV at the gate voltage at which a unit carries a third of the reference current.
 
-The reference is the sum of two currents from one self-biased core on VDD33. A PTAT branch (pnp emitters 1 and 24, 6.5 kohm) and a Vbe branch (the unit emitter voltage copied onto 45 kohm by a matched nfet) are mirrored 16 times each into the replica. The two shares give a nearly flat temperature coefficient, so what is left of the spread is the res_high_po sheet corner (325 ohm/sq, +45 and -48). A weak pull-up and a kick device start the core from the zero-current state. The core has no other stable state, because the Vbe branch does not load the PTAT nodes.
+A native shield device (MNSH) stands between the reference node and the replica cascode. Its gate sits at 0.7 of VDD33, so the replica cascode drain rests about 1.7 V (3.0 V supply) to 2.1 V (3.6 V supply) above VSS, close to the mean level of the cell drains during their on pulse. The unit current depends on that level by 1 to 4 %/V (the higher figure at 85 C and 3.0 V), so a replica drain at the reference node would read the wrong current. The shield also raises the impedance of the reference node and with it the loop gain.
 
-In power-down the headers cut the reference feed, the follower drain and the divider top, and VDRV, VCAS and the follower gate are pulled to ground. dpa_bias has a second divider of a quarter of the resistance (four copies of each leg and of each switch), which is on only while FAST is high and sets VCAS from about 1 kohm during the fast settle.
+The reference is the sum of two currents from one self-biased core on VDD33: a PTAT branch (pnp emitters 1 and 24, 6.5 kohm) and a Vbe branch (the unit emitter voltage copied onto 45 kohm). Each is mirrored 12 times into the reference node. The core mirror and the output mirror are thick-oxide pfets at W 10 and L 2. The two shares give a nearly flat temperature coefficient, so the remaining spread of the unit current comes from the res_high_po sheet corner. A weak pull-up and two kick devices (one on each mirror gate) start the core from its zero-current state.
+
+VCAS comes from a 44 uA divider at 0.78 of VDD33. At 3.0 V this keeps the current-source drains near 0.8 V, so VDRV stays below 1.95 V at ss and 85 C. While FAST is high, 16 copies of the divider drive VCAS through their own tap, the follower gate is tied to the reference node and the cascode gate of the follower to VDD33. The copies have the same ratio by construction, so VCAS does not step when FAST falls.
+
+In power-down the headers cut the reference, the follower drain, the divider and its fast copies, and VDRV, VCAS and the follower gate are pulled to VSS.
 
 | Port of dpa_supply | Direction | Description |
 |---|---|---|
@@ -16,46 +20,111 @@ In power-down the headers cut the reference feed, the follower drain and the div
 | VDRV | output | driver rail |
 | VDRV_SENSE | input | rail at the cells, for the replica gates |
 
-## Results
-Every figure comes from the schematic netlists. The units rows are from `signoff sim signoff/dubhe_polar.toml units --corner C`, with `--at temp=85` for ss and `--at temp=-40` for ff where the table says so.
+| Port of dpa_bias | Direction | Description |
+|---|---|---|
+| VDD33, VDD18, VSS | supply | |
+| PD, FAST | input | power-down and fast settle from the logic, VDD18 level |
+| VCAS | output | cascode gate of the cells and the replica |
+| PDH | output | power-down at VDD33 level |
+| FASTH, FASTHB | output | fast settle at VDD33 level, true and complement |
 
-| Corner | VDRV | Unit current | Reference into the replica | Spread per unit | VDRV at the cells against the replica gate |
+## Start-up
+The start-up bench ramps VDD33 and VDD18 from zero in 1 us with PD low, and in a second copy releases PD 0.5 us after the ramp, with FAST high for the first 32 code clocks (284 ns) in both cases. You get the figure with `signoff sim signoff/dubhe_polar.toml startup --corner C`. It is the time until the reference current, VDRV and VCAS stay within 1 % of their final values, judged on period means of the 0.9 GHz load.
+
+| Corner | Power-on case | Release case | startup_ns | VDRV peak in the power-on case | bias_power_mw |
 |---|---|---|---|---|---|
-| tt | 1.730 V | 112.9 uA | 452 uA | 0.12 % | 0.0 mV |
-| ss | 1.673 V | 97.9 uA | 392 uA | 0.23 % | 0.0 mV |
-| ff | 1.801 V | 133.1 uA | 533 uA | 0.08 % | 0.0 mV |
-| ss at 85 C | 1.946 V | 94.4 uA | 381 uA | 1.24 % | 0.0 mV |
-| ff at -40 C | 1.593 V | 131.8 uA | 527 uA | 0.09 % | 0.0 mV |
+| tt | 116.7 ns | 225.6 ns | 225.6 | 1.80 V | 1.41 |
+| ss | 124.4 ns | 255.6 ns | 255.6 | 1.69 V | 1.08 |
+| ff | 98.9 ns | 191.1 ns | 191.1 | 1.93 V | 1.86 |
 
-The unit current spreads 1.40 times from ss at 85 C to ff at -40 C, and the reference 1.38 times. The offset reads zero because both halves carry the same load through equal resistors. The units bench at tt gives the same figures with reltol 1e-4 as with its own 1e-3.
+The VDRV peak includes the carrier ripple of the switched load. The bias power is the VDD33 power of both blocks without the follower current. The same run at tt with reltol 1e-4 instead of 1e-3 (the deck from the signoff run folder, `ngspice -b`) gives 117.8 ns and 225.6 ns, and 1.415 mW.
 
-The loop in AC was run with the AC part of the stability bench copied into a deck without the whole circuit (`ngspice -b`, one corner each):
+At the crossing ss_hot (`signoff sim tests/crossed/crossed.toml startup --corner ss_hot`) the release case does not settle: VDRV is 1.83 V when FAST opens against 1.92 V in the power-on case, the reference node then sits at 2.64 V, where the output mirror is in triode, and the follower gate creeps through RF at about 15 mV/us. The fast-settle loop is slower there because the unit's transconductance is lower at 85 C and the loop gain is 14 dB. The power-on case at ss_hot settles, with a VDRV peak of 1.985 V at the end of the ramp.
 
-| Corner | VDRV over VDD33 at 10 MHz | Loop gain | Unity gain | Phase margin | Peaking |
+## Unit current
+The units bench (`signoff sim signoff/dubhe_polar.toml units --corner C`) loads the rail with the average load of the two halves and holds the cell drains at their mean level during the on pulse. At tt its deck with reltol 1e-4 instead of 1e-3 gives a spread of 0.0994 % against 0.0993 %.
+
+| Corner | VDRV | VCAS | Unit current | Replica unit | Spread per unit |
 |---|---|---|---|---|---|
-| tt | -47.4 dB | 29.0 dB | 0.18 MHz | 76 degrees | 0 dB |
-| ss | -48.7 dB | 28.6 dB | 0.15 MHz | 80 degrees | 0 dB |
-| ff | -46.2 dB | 28.0 dB | 0.19 MHz | 76 degrees | 0 dB |
-| ss at 85 C | -44.1 dB | 1.7 dB | | | 0 dB |
-| ff at -40 C | -48.6 dB | 33.4 dB | 0.32 MHz | 63 degrees | 1.9 dB |
+| tt | 1.719 V | 2.569 V | 113.2 uA | 113.1 uA | 0.10 % |
+| ss | 1.639 V | 2.342 V | 95.4 uA | 95.2 uA | 0.20 % |
+| ff | 1.804 V | 2.794 V | 135.1 uA | 135.2 uA | 0.05 % |
 
-The AC part of the whole stability bench (`signoff sim signoff/dubhe_polar.toml stability --corner tt`) printed -47.8 dB, 0 dB of peaking, 29.0 dB of loop gain, 0.18 MHz and 76 degrees before its transient part was stopped unfinished, so that bench gave no figure to signoff.
+The crossings of tests/crossed/crossed.toml give the two ends of the spread (`signoff sim tests/crossed/crossed.toml units --corner C`). ss_hot is ss at 85 C and ff_cold is ff at -40 C with the supplies of their corner.
 
-A fixed-seed mismatch run of 30 copies of dpa_supply at tt (seed 11, `ngspice -b`) gave sigma(VDRV) of 18.1 mV and sigma of the reference current into the replica of 1.3 %. At about 1.3 /V that is 2.4 % of the unit current for every cell together, 7 % at 3 sigma. Sixty separate unit devices at the same bias (seed 7) gave sigma(I)/I of 4.4 % for one unit, so the four-unit replica alone contributes 2.2 %.
+| Crossing | VDRV | Unit current | Replica unit | Spread per unit |
+|---|---|---|---|---|
+| ss_hot | 1.917 V | 96.2 uA | 95.9 uA | 0.39 % |
+| ff_cold | 1.591 V | 132.8 uA | 132.7 uA | 0.09 % |
+| ff_hot_low | 1.839 V | 127.0 uA | 127.9 uA | 0.88 %, not met |
+| ss_rlow | 1.861 V | 123.3 uA | 123.4 uA | 0.14 % |
+| ff_rhigh | 1.566 V | 103.2 uA | 102.8 uA | 0.52 %, not met |
 
-The start-up bench (`signoff sim signoff/dubhe_polar.toml startup --corner tt`) gives 284 ns from the end of the 1 us supply ramp with PD low to the last of the reference current, VDRV and VCAS within 1 % (236 ns before the follower gate switches were widened). That run used fast-settle switches of 12 n and 12 p units; the present sizing of 24 n and 4 p units was checked in AC and in a scratch release transient only. It takes FAST as high from the start of the ramp until 32 code clocks after it, as the settle counter gives from its reset state. The bias and reference take 2.14 mW from VDD33 at tt beside the 3.7 mA of the follower.
+The unit current spreads 1.38 times from ss_hot to ff_cold. VDRV at the cells stays within 0.001 mV of the replica gate at every corner, because both halves carry the same load through equal resistors.
 
-## Crossed corners
-The units bench was run once at each corner of tests/crossed/crossed.toml (`signoff sim tests/crossed/crossed.toml units --corner C`). VDRV at the cells stays within 0.001 mV of the replica gate at all five. The spread per unit is 0.09 % at ff_cold and misses 0.5 % at the other four: 1.24 % at ss_hot, 2.27 % at ff_hot_low, 1.45 % at ss_rlow and 0.55 % at ff_rhigh. The cause is not analysed yet. Three of the four run VDD33 at 3.0 V, where the replica drain sits close to the mirror's supply. The start-up and stability benches were not run at the crossings.
+## Loop in AC
+The AC part of the stability bench runs a copy of both blocks on VDD33 through the package, loaded by 380 ohm. It prints VDD33 at that copy first, so you can see that the corner's supply reaches it.
+
+| Corner | Run | VDRV over VDD33 at 10 MHz | Loop gain | Unity gain | Phase margin | Peaking |
+|---|---|---|---|---|---|---|
+| tt | stability bench | -46.8 dB | 27.1 dB | 0.15 MHz | 87 degrees | 0 dB |
+| ss | stability bench | -48.1 dB | 26.3 dB | 0.12 MHz | 89 degrees | 0 dB |
+| ff | stability bench | -45.6 dB | 25.9 dB | 0.16 MHz | 86 degrees | 0 dB |
+| ss_hot | scratch | -43.3 dB, not met | 14.2 dB | 0.03 MHz | 100 degrees | 0 dB |
+| ff_cold | scratch | -48.0 dB | 21.6 dB | 0.11 MHz | 93 degrees | 0 dB |
+| ff_hot_low | scratch | -43.2 dB, not met | 19.2 dB | 0.08 MHz | 94 degrees | 0 dB |
+| ss_rlow | scratch | -45.3 dB | 19.2 dB | 0.09 MHz | 95 degrees | 0 dB |
+| ff_rhigh | scratch | -47.6 dB | 20.2 dB | 0.05 MHz | 94 degrees | 0 dB |
+
+The scratch deck holds only the AC part of the bench with its own VDD18 source and the same header (`ngspice -b`), and gives -46.8 dB and 27.1 dB at tt as the bench does. At 3.0 V and 85 C the native cascode and the follower run at about 0.5 V each, so VDD33 reaches the follower drain at about -21 dB and VDRV through the follower's own output conductance. The first cut read -44.1 dB at ss_hot in the same kind of run.
+
+## Mismatch
+The mismatch bench (`signoff sim signoff/dubhe_polar.toml mismatch --corner tt -j 2`, 30 fixed-seed samples) gives sigma over mean of the full-scale current of 0.038, against 0.01. A scratch deck of 30 copies of dpa_bias and dpa_supply (seed 11, tt, `ngspice -b`) with a unit probe free of mismatch splits that spread by switching the mismatch of one group off at a time (mult = 1e12 on those devices only):
+
+| Group without mismatch | Probe unit current, sigma | Reference current, sigma |
+|---|---|---|
+| none | 3.18 % | 2.49 % |
+| replica units | 2.48 % | 2.49 % |
+| core pfets MPA, MPB, MPT | 2.05 % | 0.64 % |
+| core nfets, pnps and resistors | 3.2 to 3.3 % | 2.55 % |
+| output mirror MPO, MPQ | 3.15 % | 2.39 % |
+| shield, replica cascode, follower, dpa_bias | 3.18 % | 2.49 % |
+| replica, core and output mirror | 0.04 % | 0.00 % |
+
+The core pfets contribute 2.4 % and the three replica units 2.0 %. The core amplifies its mirror error, because the PTAT voltage (82 mV) absorbs the Vgs difference of the pair that the mirror's current error makes. The cells add about 0.2 %, since each instance draws its mismatch for mult equal to its weight.
+
+Making the core pfets MPA, MPB and MPT W 20, L 4 with the output mirror left at L 2 brought the reference to 1.29 % and the probe to 2.26 %, but moved the temperature coefficient (the unit current at ss and -40 C fell to 92.8 uA, at ff and 85 C rose to 139.5 uA) and slowed the core. Core pfets at L 4 everywhere, as in the first cut, settle too slowly: with them the release case at tt took 944 ns (startup bench), with VDRV 1.8 % high 200 ns after release and decaying over 2 us. Each further replica unit costs 0.37 mW at tt and reduces that share as the square root of the count. Even with the core's share removed, a 1 % spread would need about 40 replica units (15 mW), so it is out of reach within the power budget. With today's balun a whole-circuit pout at ff and -40 C reads 5.50 V at nominal gain, so the +3 sigma gain (+11.5 %) would give about 5.72 V.
+
+## Power
+At tt the two blocks take 1.41 mW from VDD33 beside the 3.65 mA of the follower (startup bench, settled power-on case, row bias_power). Of the 429 uA, the replica takes 340 uA, the cascode divider 44 uA, the reference core about 43 uA and the shield divider 2 uA. The fast-settle copies of the divider draw 0.7 mA only while FAST is high.
+
+## Power-down
+A scratch run of both blocks with cells of 1, 2, 4 and 8 units and the current sources of the other 239 units, drains on VDD33, PD high, ff at 85 C (`ngspice -b`, 2 us) gives a highest current-source drain of 0.19 V, 0.005 uA from VDD33 and 0.037 uA from VDD18. The row itself is judged by the whole-circuit pdcurrent bench, which was not run here.
+
+## Hold under the rail load
+Both blocks with the switched inverter load of the start-up bench, FAST high for the first 300 ns and then open (tt, no device bypass, `ngspice -b`): between the first and the last 200 ns of the window from 0.5 to 3.5 us, VDRV moves by 1.63 mV and the follower gate by 2.13 mV (reltol 1e-3). With reltol 1e-4 the same run gives 1.66 mV and 2.17 mV.
+
+## Crossings out of reach
+The cells' on-current depends on their drain level, most at 85 C and 3.0 V (about 3 %/V near 1.9 V, 4 %/V near 1.55 V). The level itself is VDD33 less 0.81 of the swing, and the swing follows the unit current through the fixed balun. The sheet corner of res_high_po moves the current by 14 %, and no on-chip resistor is free of that corner, so the replica drain cannot follow it. ss_hot (R high, 1.89 V) and ff_hot_low (R low, 1.55 V) therefore pull the replica level in opposite directions at the same supply and temperature. At ff_rhigh the cells sit at 2.38 V, but the reference node (VDRV plus one native Vgs) is only 1.92 V, so the replica cannot reach the cells' level from below.
+
+| Attempt | ss_hot | ff_hot_low | ss_rlow | ff_rhigh |
+|---|---|---|---|---|
+| First cut: replica cascode drain on the reference node, VCAS at 0.75 of VDD33 | 1.24 % | 2.27 % | 1.45 % | 0.55 % |
+| VCAS from a divider between VDD33 and VDRV (scratch, units probe) | 0.04 % | 1.00 % | 0.40 % | 0.55 % |
+| Shield at 0.72 of VDD33 with the VDRV divider (scratch) | 0.31 % | 0.76 % | 0.21 % | 0.48 % |
+| Shield at 0.7 of VDD33, VCAS at 0.78 of VDD33, as built (units bench) | 0.39 % | 0.88 % | 0.14 % | 0.52 % |
+
+The scratch figures are end values of a units probe, the built ones are the units bench's averages. Between ss_hot and ff_hot_low the best shield level leaves about 0.5 % at each.
 
 ## Open items
-- After power-down release VDRV is 1.59 V against 1.73 V when FAST opens after 284 ns, and then creeps through the 1 Mohm and 21.6 pF follower filter (1.654 to 1.658 V over the last 200 ns of the run at tt). The start-up bench fails its tail check in that case, and startup_supply stays in signoff/pending. A scratch release transient with a resistor load instead of the switched inverters reached 1.70 V by the end of FAST, so the switched load slows the fast loop, which is not analysed yet.
-- At ss and 85 C the unit needs VDRV of 1.95 V, close to the 1.98 V rating of the thin-oxide pre-drivers, the output mirror runs out of headroom below 3.0 V, and the loop gain falls to 1.7 dB. The reference should have a slightly negative temperature coefficient, or the replica current should be lower hot.
-- The bias and reference take 2.14 mW against the 1.5 mW budget, mostly the 452 uA of the four-unit replica and the 150 uA of the divider.
-- The replica's 3-sigma error is 7 %, not 2 to 3 %, because one unit has 4.4 % sigma in the kit's mismatch model. Reaching 3 % would take about 19 units and 2 mA.
-- The power-on case relies on FAST from the reset state of the settle counter. With PD low at power-on the logic has no reset, so that state is not guaranteed. Without FAST the cascode gate filter (232 kohm, 18 pF) alone takes about 20 us.
+- fullscale_spread is 0.038 against 0.01, set by the core pfets and the replica (above).
+- At ss and 85 C (crossing ss_hot) the release case leaves VDRV 4 % low when FAST opens and then creeps, so a wake-up at that corner would take microseconds. The wake-up row runs ss at -40 C only. The rejection at 10 MHz is -43.3 dB at ss_hot and -43.2 dB at ff_hot_low.
+- ff_hot_low (0.88 %) and ff_rhigh (0.52 %) miss the 0.5 % of unit_ratio for the reasons above. Both are crossings outside CI.
+- The power-on case relies on FAST from the reset state of the settle counter. With PD low at power-on the logic has no reset, so that state is not guaranteed.
 
 ## Attempts that were dropped
-A native level shift above the replica with a density-matched follower, biased in proportion to the reference, was tried first in scratch operating points with a 390 ohm rail load. VDRV sat from -36 mV (ss at 85 C) to +28 mV (ff at 85 C) from the replica's gate level. The native runs near 9 uA/um with gm/Id of about 6 /V, and the rail load does not follow the reference, so a density ratio that moves by 20 % costs 30 mV. Closing the loop through the follower removes that error.
+A divider between VDD33 and VDRV for VCAS tracked the gate voltage that the cells need and kept VDRV at 1.905 V at ss and 85 C. Its fast-settle copy returned 0.7 mA into VDRV while FAST was high, so VDRV stepped down by 20 mV when FAST fell. Without the copy, VCAS would need a divider current near 200 uA into VDRV to settle in time, more than a pre-driver takes without a carrier (28 uA at ss and -40 C in a scratch operating point), so VDRV would rise with the carrier removed.
 
-A Banba reference with the Vbe resistors across the two emitters settled at ss and -40 C into a state with both pnps nearly off and all the current in the resistors (5.8 uA instead of 10.6 uA), with the start-up already released. The Vbe share now comes from a separate branch.
+A native level shift above the replica with a density-matched follower, biased in proportion to the reference, sat from -36 to +28 mV from the replica's gate level, because the rail load does not follow the reference. Closing the loop through the follower removes that error.
+
+A Banba reference with the Vbe resistors across the two emitters settled at ss and -40 C into a state with both pnps nearly off and all the current in the resistors. The Vbe share comes from a separate branch instead.
