@@ -32,7 +32,7 @@ C {lab_pin.sym} 180 50 0 0 {name=l1 sig_type=std_logic lab=VDD33}
 C {lab_pin.sym} 140 80 0 1 {name=l2 sig_type=std_logic lab=PDH}
 C {lab_pin.sym} 180 110 0 0 {name=l3 sig_type=std_logic lab=reference_supply}
 C {lab_pin.sym} 180 80 0 0 {name=l4 sig_type=std_logic lab=VDD33}
-T {reference header, cut in power-down; four in parallel drop 50 mV, so the output mirror stays saturated at 3.0 V} 210 120 0 0 0.2 0.2 {}
+T {reference header, cut in power-down; four in parallel drop about 40 mV, so the output mirror stays saturated at 3.0 V} 210 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 80 0 0 {name=MPA
 W=10
 L=2
@@ -474,7 +474,7 @@ W=30 L=30 MF=8 model=cap_mim_m3_1 spiceprefix=X
 }
 C {lab_pin.sym} 1240 990 0 0 {name=l102 sig_type=std_logic lab=follower_gate}
 C {lab_pin.sym} 1240 1050 0 0 {name=l103 sig_type=std_logic lab=VSS}
-T {14.4 pF: the loop settles in 250 ns with FAST closed, and the gate sees VDD33 through the follower Cgd at -53 dB} 1290 1060 0 0 0.2 0.2 {}
+T {14.4 pF: the loop settles in 250 ns with FAST closed, and the gate sees VDD33 through the follower Cgd at -53 dB at ff} 1290 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1020 0 0 {name=MNG
 W=0.42
 L=0.5
