@@ -29,6 +29,8 @@ In power-down the headers cut the reference, the follower drain, the divider and
 | FASTH, FASTHB | output | fast settle at VDD33 level, true and complement |
 
 ## Start-up
+The first cut left VDRV at 1.59 V against 1.73 V when FAST opened after release, for three reasons found in scratch release runs at tt. The Vbe branch gate, which floats up to VDD33 in power-down, came down on its own 16 uA through the gates of 17 large pfets and took about 400 ns. The core mirror at L 4 put 4.5 pF on a node inside the self-biased loop, whose slow mode then decayed with about 110 ns after the kick. The fast-settle loop itself, 22 pF at the follower gate against the transconductance of the replica through the loaded follower (dVDRV/dVgate of 0.77 under the switched load), had a time constant of 60 to 100 ns. Once FAST opened with VDRV a few percent low, the reference node clipped at the mirror's rail and the follower gate could only creep through RF. The second kick device, the core at L 2 and the 14.4 pF gate capacitor with a 640 um follower remove all three.
+
 The start-up bench ramps VDD33 and VDD18 from zero in 1 us with PD low, and in a second copy releases PD 0.5 us after the ramp, with FAST high for the first 32 code clocks (284 ns) in both cases. You get the figure with `signoff sim signoff/dubhe_polar.toml startup --corner C`. It is the time until the reference current, VDRV and VCAS stay within 1 % of their final values, judged on period means of the 0.9 GHz load.
 
 | Corner | Power-on case | Release case | startup_ns | VDRV peak in the power-on case | bias_power_mw |
