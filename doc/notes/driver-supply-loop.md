@@ -106,6 +106,19 @@ A scratch run of both blocks with cells of 1, 2, 4 and 8 units and the current s
 ## Hold under the rail load
 Both blocks with the switched inverter load of the start-up bench, FAST high for the first 300 ns and then open (tt, no device bypass, `ngspice -b`): between the first and the last 200 ns of the window from 0.5 to 3.5 us, VDRV moves by 1.63 mV and the follower gate by 2.13 mV (reltol 1e-3). With reltol 1e-4 the same run gives 1.66 mV and 2.17 mV.
 
+## Whole-circuit runs
+The whole-circuit decks of this branch include a test bench with device bypass on, which lets the follower gate drift numerically, so their figures below are marked with the bypass setting they ran with.
+
+| Run | Corner | Bypass | Figures |
+|---|---|---|---|
+| `signoff sim signoff/dubhe_polar.toml wakeup --corner tt` | tt | on | wakeup_ns 571.1, bias_settle_ns 605.6, final amplitude 1114.6 mV, VDRV still rising by 0.3 mV/ns at the end |
+| the same deck with bypass=0, `ngspice -b` | tt | off | wakeup_ns 570.0, bias_settle_ns 266.7, final amplitude 992.8 mV, VDRV 1.679 V at 300 ns after release and 1.687 V at 620 ns |
+| `signoff sim signoff/dubhe_polar.toml pdcurrent --corner ff` | ff | on | ipd_ua 2.56 (2.65 uA from VDD18), pd_drain_max_v 0.202 |
+| `signoff sim signoff/dubhe_polar.toml pout --corner ss --at temp=85` | ss, 85 C | on | pout_dbm 8.44, vdrain_peak_v 4.15, pdc_mw 54.8 |
+| `signoff sim signoff/dubhe_polar.toml pout --corner ff --at temp=-40` | ff, -40 C | on | pout_dbm 11.68, vdrain_peak_v 5.34, pdc_mw 80.7 |
+
+With bypass off, VDRV in the whole circuit at tt settles near 1.68 V, about 40 mV below the units bench, where the rail load is a resistor and a sine. That difference is not analysed yet. The pout runs with bypass off were not made.
+
 ## Crossings out of reach
 The cells' on-current depends on their drain level, most at 85 C and 3.0 V (about 3 %/V near 1.9 V, 4 %/V near 1.55 V). The level itself is VDD33 less 0.81 of the swing, and the swing follows the unit current through the fixed balun. The sheet corner of res_high_po moves the current by 14 %, and no on-chip resistor is free of that corner, so the replica drain cannot follow it. ss_hot (R high, 1.89 V) and ff_hot_low (R low, 1.55 V) therefore pull the replica level in opposite directions at the same supply and temperature. At ff_rhigh the cells sit at 2.38 V, but the reference node (VDRV plus one native Vgs) is only 1.92 V, so the replica cannot reach the cells' level from below.
 
@@ -122,6 +135,7 @@ The scratch figures are end values of a units probe, the built ones are the unit
 - fullscale_spread is 0.038 against 0.01, set by the core pfets and the replica (above).
 - At ss and 85 C (crossing ss_hot) the release case leaves VDRV 4 % low when FAST opens and then creeps, so a wake-up at that corner would take microseconds. The wake-up row runs ss at -40 C only. The rejection at 10 MHz is -43.3 dB at ss_hot and -43.2 dB at ff_hot_low.
 - ff_hot_low (0.88 %) and ff_rhigh (0.52 %) miss the 0.5 % of unit_ratio for the reasons above. Both are crossings outside CI.
+- VDRV in the whole circuit (bypass off, tt) sits about 40 mV below its level in the units bench.
 - The power-on case relies on FAST from the reset state of the settle counter. With PD low at power-on the logic has no reset, so that state is not guaranteed.
 
 ## Attempts that were dropped
