@@ -13,9 +13,9 @@ namespace eval mismatch {
 }
 
 # Return the ngspice deck of one sample
-# A cell of k units is one instance with m = k, as in the schematic, so its units share one mismatch
-# draw: a thermometer cell varies by the square root of 8 more than its eight drawn units would.
-# Drawing every unit apart took 7 GB a run.
+# A cell of k units is one instance with m = k, as in the schematic. The kit divides an instance's
+# mismatch by the square root of mult, so the cell varies as k averaged units would, though its
+# units share one draw. Drawing every unit apart took 7 GB a run.
 proc mismatch::deck {header netlist} {
     variable cells
     variable halves
