@@ -4,9 +4,10 @@ source [file join [file dirname [info script]] lib waves.tcl]
 
 namespace eval inl {}
 
-# Return the carrier amplitude over whole periods that end at stop
-# Each sample interval is clipped to the window, with the value interpolated at the cut.
-proc inl::amplitude {times values frequency periods stop} {
+# Return the carrier amplitude and phase over whole periods that end at stop
+# Each sample interval is clipped to the window, with the value interpolated at the cut. The
+# phase is that of the sine term against the time origin of the record.
+proc inl::phasor {times values frequency periods stop} {
     set start [expr {$stop - $periods / $frequency}]
     if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
         error "no samples cover $start to $stop"
@@ -30,7 +31,12 @@ proc inl::amplitude {times values frequency periods stop} {
         set previousTime $time
         set previousValue $value
     }
-    return [expr {2 * hypot($inphase, $quadrature) * $frequency / $periods}]
+    return [list [expr {2 * hypot($inphase, $quadrature) * $frequency / $periods}] [expr {atan2($inphase, $quadrature)}]]
+}
+
+# Return the carrier amplitude over whole periods that end at stop
+proc inl::amplitude {times values frequency periods stop} {
+    return [lindex [phasor $times $values $frequency $periods $stop] 0]
 }
 
 # Fit a straight line through code and amplitude pairs and return the worst residual in LSB

@@ -3,7 +3,11 @@
 source [file join [file dirname [info script]] lib waves.tcl]
 source [file join [file dirname [info script]] inl.tcl]
 
-namespace eval wakeup {}
+namespace eval wakeup {
+    # Largest change of the carrier amplitude (%) and phase (mrad) between the two halves of the tail
+    variable tailPercent 0.5
+    variable tailMilliradians 3.0
+}
 
 # Return the last time at which a value list lies outside its band, or the first time if never
 proc wakeup::last_outside {times values low high} {
@@ -30,6 +34,23 @@ proc wakeup::tail_mean {times values from} {
         error "no sample after $from"
     }
     return [expr {$sum / $count}]
+}
+
+# Return how far the carrier amplitude (%) and phase (mrad) moved between two spans that end at stop
+proc wakeup::tail_change {times values frequency span stop} {
+    set periods [expr {round($span * $frequency)}]
+    if {$periods < 1} {
+        error "a span of $span s holds no whole carrier period"
+    }
+    set span [expr {$periods / double($frequency)}]
+    lassign [inl::phasor $times $values $frequency $periods [expr {$stop - $span}]] firstAmplitude firstPhase
+    lassign [inl::phasor $times $values $frequency $periods $stop] lastAmplitude lastPhase
+    if {$firstAmplitude <= 0} {
+        error "no carrier in the first half of the tail"
+    }
+    set turn [expr {$lastPhase - $firstPhase}]
+    set turn [expr {atan2(sin($turn), cos($turn))}]
+    return [list [expr {100 * abs($lastAmplitude / $firstAmplitude - 1)}] [expr {1000 * abs($turn)}]]
 }
 
 # Judge output amplitude within 0.5 dB and bias nodes within 1 % after power-down release
@@ -65,6 +86,15 @@ proc wakeup::run {path frequency {tail 40e-9}} {
     if {$final <= 0.01} {
         error "$path: the output never rises (final amplitude [format %.4g $final] V)"
     }
+
+    # Refuse a final value taken from a tail that still moves
+    variable tailPercent
+    variable tailMilliradians
+    lassign [tail_change $times $output $frequency [expr {$tail / 2}] $end] tailPct tailMrad
+    if {$tailPct > $tailPercent || $tailMrad > $tailMilliradians} {
+        error [format "%s: the tail is not settled: the carrier moved by %.2f %% and %.2f mrad between the two halves of the last %.0f ns" \
+            $path $tailPct $tailMrad [expr {$tail * 1e9}]]
+    }
     set low [expr {$final * 10 ** (-0.5 / 20)}]
     set high [expr {$final * 10 ** (0.5 / 20)}]
     set outputTime [last_outside $envelopeTimes $envelope $low $high]
@@ -87,7 +117,9 @@ proc wakeup::run {path frequency {tail 40e-9}} {
     return [dict create \
         wakeup_ns [expr {($outputTime - $release) * 1e9}] \
         bias_settle_ns [expr {($biasTime - $release) * 1e9}] \
-        final_mv [expr {$final * 1e3}]]
+        final_mv [expr {$final * 1e3}] \
+        tail_pct $tailPct \
+        tail_mrad $tailMrad]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
