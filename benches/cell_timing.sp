@@ -1,7 +1,6 @@
 dubhe-polar cell timing: enable arrival swept across two carrier periods
 
 .options num_threads=1
-.param vdd=1.8 vdd33=3.3
 .param vdrv=1.65 vcas=2.2
 .param period=1.1111111n step=5p
 .param clkper={4*period+step}

@@ -1,7 +1,6 @@
 dubhe-polar current per unit of the four cell weights and the replica
 
 .options num_threads=1
-.param vdd=1.8 vdd33=3.3
 
 * supplies and controls, bias running
 vsup33 vdd33 0 {vdd33}
