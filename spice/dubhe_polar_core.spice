@@ -93,6 +93,17 @@ rvdrvn vdrv vdrvn 0.5
 cvcas vcas VSS 50f
 cvdrv vdrv VSS 100f
 
+* rail decoupling
+* Each rail resonates with the 1.1 nH of its package loop (1 nH and the three VSS wires) near
+* 500 MHz, between the fourth and fifth harmonics of the code clock and below the carrier.
+* VDD18, nfet_01v8 gates (about 75 pF): keeps VDD18 within about 10 mV of VSS while a GCLK
+* edge charges the sites, the line buffers and the decode lines (under 1 pC an edge)
+xdecap18 VSS VDD18 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=470
+* VDD33, nfet_g5v0d10v5 gates (about 50 pF) with 40 pF of MIM above them: returns the
+* carrier-rate ripple of the follower current on chip rather than through the package
+xdecap33 VSS VDD33 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=850
+xdecap33m VDD33 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=22 m=22
+
 * the two halves
 xhalfp LOP ens0 ens1 ens2 ens3 ens4 ens5 ens6 ens7 ens8 ens9 ens10 ens11 ens12 ens13 ens14 ensl2 ensl1 ensl0
 + OUTP vcasp vdrvp VSS dpa_half
