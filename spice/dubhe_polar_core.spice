@@ -94,8 +94,8 @@ cvcas vcas VSS 50f
 cvdrv vdrv VSS 100f
 
 * rail decoupling
-* Each rail resonates with the 1.1 nH of its package loop (1 nH and the three VSS wires) near
-* 500 MHz, between the fourth and fifth harmonics of the code clock and below the carrier.
+* With the 1.1 nH of its package loop (1 nH and the three VSS wires) each rail resonates near
+* 500 to 550 MHz, between the fourth and sixth harmonics of the code clock, below the carrier.
 * VDD18, nfet_01v8 gates (about 75 pF): keeps VDD18 within about 10 mV of VSS while a GCLK
 * edge charges the sites, the line buffers and the decode lines (under 1 pC an edge)
 xdecap18 VSS VDD18 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=470
