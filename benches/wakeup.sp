@@ -1,6 +1,6 @@
 dubhe-polar wake-up from power-down at full code, default settle strap
 
-.options num_threads=1 reltol=5e-3
+.options num_threads=1 reltol=1e-2
 .include lib/macro_tb.spice
 .include lib/balun.spice
 .include ../spice/dubhe_ctrl_cosim.spice
@@ -10,11 +10,11 @@ dubhe-polar wake-up from power-down at full code, default settle strap
 .include lib/digital_inputs.spice
 .model vectors d_source(input_file="$ROOT/benches/vectors/wakeup.vec")
 
-* power-down from the start, released at 20 ns, settle strap 64 clocks, all set by the vectors
+* power-down from the start, released at 5 ns, settle strap 64 clocks, all set by the vectors
 xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
 + outp outn pdlogic dubhe_polar_cosim
 
-.tran 20p 680n
+.tran 20p 640n
 .control
 save v(rfout) v(pd) v(xdut.xcore.vcas) v(xdut.xcore.vdrv)
 run

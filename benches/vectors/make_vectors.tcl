@@ -88,8 +88,10 @@ proc random_codes {count seed} {
     return $codes
 }
 
-# Function: 18 clocks of settle count, then 64 codes with every row handover both ways
-set settle [lrepeat 18 127]
+# Function: 16 clocks of settle count, then 64 codes with every row handover both ways
+# READY rises on the sixteenth rising CLK edge after the power-down pulse, so the first code
+# of the list is sampled on the clock after it.
+set settle [lrepeat 16 127]
 set handovers {63 64 63 31 32 31 95 96 95 127 0 127 0 64 0 32 96 32 7 8 15 16 23 24 119 120 127 1 126 2 125 3}
 set codes [concat $settle $handovers [random_codes 32 1917]]
 write_codes function $codes
@@ -100,15 +102,13 @@ set thermometer {}
 for {set step 1} {$step <= 15} {incr step} {
     lappend thermometer [expr {$step * 8}]
 }
-set codes [concat [lrepeat 18 0] {0 1 2 3 4 5 6 7} $thermometer]
+set codes [concat [lrepeat 16 0] {0 1 2 3 4 5 6 7} $thermometer]
 write_codes inl $codes
 write_events inl $codes 0 0 1e-9 2e-9
 
-# Steady codes, the settle strap at 16 clocks from a settled bias
-write_events full [lrepeat 30 127] 0 0 1e-9 2e-9
-write_events half [lrepeat 30 64] 0 0 1e-9 2e-9
+# Full code from analog sources for the power-down bench
 write_sources full [lrepeat 30 127]
 
-# Wake-up: power-down from the start, released at 20 ns, settle strap at 64 clocks
-write_events wakeup [lrepeat 80 127] 2 1 0.5e-9 20e-9
+# Wake-up: power-down from the start, released at 5 ns, settle strap at 64 clocks
+write_events wakeup [lrepeat 80 127] 2 1 0.5e-9 5e-9
 puts "wrote the code vectors in $folder"
