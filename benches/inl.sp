@@ -14,7 +14,7 @@ dubhe-polar amplitude linearity over the 8 binary and 15 thermometer codes
 xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
 + outp outn pdlogic dubhe_polar_cosim
 
-.tran 20p 380n
+.tran 20p 363n
 .control
 save v(rfout) v(clkmon) v(ready)
 run
