@@ -1,19 +1,17 @@
 dubhe-polar stability: driver supply loop in AC, whole circuit at full code with no carrier
 
 .options num_threads=1 reltol=5e-3
+.param code=127
 .include lib/macro_tb.spice
 .include lib/balun.spice
 .include ../build/logic/dubhe_ctrl_gates.spice
 .include ../spice/dpa_half.spice
 .include ../spice/dubhe_polar_core.spice
-.include ../spice/dubhe_polar.spice
-.include lib/analog_inputs.spice
-.include vectors/full_code.spice
+.include lib/steady_code.spice
+.include lib/gate_logic.spice
 
 * whole circuit with the carriers removed, gate-level logic because the AC runs come first
 .param carrier_peak=0
-xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
-+ outp outn dubhe_polar
 
 * driver supply alone for the loop, with its bias block and the rail load of both halves
 vacsup acsup 0 dc {vdd33} ac 1
@@ -59,10 +57,10 @@ echo "vdrv_psrr_db = $psrr_value"
 echo "gate_peaking_db = $gate_value"
 print reference_peaking_db follower_peaking_db
 
-* idle output with no carrier
+* idle output with no carrier, over four clock periods from 10 ns after fast-settle ends
 save v(rfout)
-tran 20p 200n
-meas tran idle_rms rms v(rfout) from=150n to=200n
+tran 20p 91n
+meas tran idle_rms rms v(rfout) from=55n to=90.556n
 let idle_out_dbm = 10*log10(idle_rms^2/50/1e-3 + 1e-30)
 print idle_out_dbm
 let simulated_ns = time[length(time)-1]*1e9
