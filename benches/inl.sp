@@ -1,6 +1,6 @@
 dubhe-polar amplitude linearity over the 8 binary and 15 thermometer codes
 
-.options num_threads=1 reltol=2e-3
+.options num_threads=1 reltol=5e-3
 .include lib/macro_tb.spice
 .include lib/balun.spice
 .include ../spice/dubhe_ctrl_cosim.spice
