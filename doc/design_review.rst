@@ -69,3 +69,65 @@ A second reading of the plan found two more cases, both of which held.
      - serious
      - The port table of the README states that 64 (default) and 96 clocks are the straps for operation, and that 16 and 32 serve only simulations that start from a settled bias.
      - Row wakeup at the 64-clock strap. The run at the 96-clock strap is not built yet and is listed in signoff/pending as wakeup_settle96.
+
+The first whole circuit was read again after it landed, with its own benches rerun at single corners and its bias nodes plotted. That reading found ten more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 10
+     - Device bypass made the follower gate, VDRV and VCAS drift in simulation, so every steady-state figure sat on a numerical ramp.
+     - serious
+     - Device bypass is off in every deck, and every figure was run again.
+     - Rows pout_settled_amplitude and pout_settled_phase (bench pout, every corner at -40, 27 and 85 C). The wake-up measure prints no figure unless its own tail is settled (tests/unit/wakeup.test).
+   * - 11
+     - The gate-drive delay depended on the cell's weight, so the binary currents led the thermometer currents.
+     - serious
+     - Every unit of a cell has its own NAND and inverter onto its current-source gate and onto its dummy gate, and its own enable inverters (dpa_cell).
+     - Rows cell_centre_spread and cell_width_spread (bench cell_timing with cells of 1, 2, 4 and 8 units on the real pre-driver, every corner).
+   * - 12
+     - The unit current was not a copy of the reference: the replica sat at Vds = Vgs and VDRV sat 38 to 145 mV above the replica's gate level.
+     - serious
+     - The reference flows into a three-unit replica under a copy of the cell cascode, whose drain is held near the cells' drain level, and the replica's gates sit on the rail at the cells, so a loop through the follower sets VDRV (dpa_supply).
+     - Rows unit_ratio, vdrv_offset and vdrv_rating (bench units, every corner), pout_full and drain_peak.
+   * - 13
+     - The power window did not close at 42 to 45 % conduction with 23 mW of driver power.
+     - serious
+     - The pre-driver sets the gate conduction near 37 %, the rail load is held near 4.3 mA, and the balun ratio is derived from the drain limit (README.md).
+     - Rows gate_duty (bench cell_timing, every corner), pdc_full, pout_full and drain_peak (bench pout, which also prints the duty of one cell, the rail current and the output stage power).
+   * - 14
+     - A single-unit replica sets one random gain error for every cell, which no bench saw.
+     - serious
+     - The replica is three unit devices drawn apart, and the mismatch bench draws the replica and the reference devices.
+     - Row fullscale_spread (bench mismatch, 30 fixed-seed samples at tt, printing the full-scale current of each). It is open: the spread is set by the reference core's mirror and the replica.
+   * - 15
+     - VSS was ideal in every bench, so no bench saw ground bounce.
+     - serious
+     - VSS reaches the macro through three bond wires (0.33 nH, 0.07 ohm each), with MOS and MIM decoupling between the rails inside the core.
+     - Every whole-circuit bench (benches/lib/macro_tb.spice). Bench pout prints the bounce of the chip ground against the board.
+   * - 16
+     - The self-biased reference was only started from power-down with its supplies up.
+     - serious
+     - Kick devices start the reference core and the Vbe branch from zero current.
+     - Row startup_supply (bench startup: supplies ramped from zero in 1 us with PD low, and PD held high and then released, every corner).
+   * - 17
+     - CI took 91 of its 120 minutes before extraction, mismatch and the model.
+     - serious
+     - Constant-code benches start from a settled core driven through the line buffers, windows are shortened, the longest runs start first and every bench has a time-out that it fits.
+     - The CI time and the table of benches in README.md.
+   * - 18
+     - The wake-up measure took its final value from the tail of its own run.
+     - minor
+     - The measure fails unless the tail is settled.
+     - tests/unit/wakeup.test and row wakeup.
+   * - 19
+     - A settling test on a ripple bench would read the ripple as a ramp.
+     - minor
+     - Settling is judged in pout, which has no ripple and shares its start with the ripple benches.
+     - Rows pout_settled_amplitude and pout_settled_phase.
