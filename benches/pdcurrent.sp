@@ -16,21 +16,23 @@ dubhe-polar power-down current with carrier and clock running, gate-level logic
 xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd settle0 settle1 ready
 + outp outn dubhe_polar
 
-.tran 20p 150n
+.tran 20p 65n
 .control
 save i(vsup18) i(vsup33) v(xdut.xcore.xhalfp.xcell0.d) v(xdut.xcore.xhalfp.xcelll0.d) v(xdut.xcore.xhalfn.xcell0.d) v(xdut.xcore.xhalfn.xcelll0.d)
 run
-meas tran i18 avg i(vsup18) from=50n to=150n
-meas tran i33 avg i(vsup33) from=50n to=150n
+
+* Average over five clock periods from 20 ns
+meas tran i18 avg i(vsup18) from=20n to=64.444n
+meas tran i33 avg i(vsup33) from=20n to=64.444n
 let ipd18_ua = -i18*1e6
 let ipd33_ua = -i33*1e6
 let ipd_ua = ipd18_ua + ipd33_ua
 print ipd_ua ipd18_ua ipd33_ua
 * highest drain voltage on a current-source device, largest and smallest cell of each half
-meas tran drainp0 max v(xdut.xcore.xhalfp.xcell0.d) from=50n to=150n
-meas tran drainpl0 max v(xdut.xcore.xhalfp.xcelll0.d) from=50n to=150n
-meas tran drainn0 max v(xdut.xcore.xhalfn.xcell0.d) from=50n to=150n
-meas tran drainnl0 max v(xdut.xcore.xhalfn.xcelll0.d) from=50n to=150n
+meas tran drainp0 max v(xdut.xcore.xhalfp.xcell0.d) from=20n to=64.444n
+meas tran drainpl0 max v(xdut.xcore.xhalfp.xcelll0.d) from=20n to=64.444n
+meas tran drainn0 max v(xdut.xcore.xhalfn.xcell0.d) from=20n to=64.444n
+meas tran drainnl0 max v(xdut.xcore.xhalfn.xcelll0.d) from=20n to=64.444n
 let pd_drain_max_v = drainp0
 if drainpl0 > pd_drain_max_v
   let pd_drain_max_v = drainpl0
