@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dubhe_polar.toml
 CONFIGS := signoff/dubhe_polar.toml signoff/dpa_array.toml
 
-.PHONY: all netlists array logic test check typical rowf-delay clean
+.PHONY: all netlists array layout logic test check typical rowf-delay clean
 
-all: netlists array logic
+all: netlists array layout logic
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,16 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; rm -f $@; exit 1; }
 	@if grep -q "'units'" $@; then sed -i 's/^\(\.subckt $* .*[^ ]\) *$$/\1 units=1/' $@; fi
+
+# Layout of the array, drawn in Magic with the kit's device generators
+layout: build/layout/dpa_cell8.mag
+
+build/layout/dpa_cell8.mag: layout/dpa_array.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/dpa_array.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@if grep -i '^error' build/layout/magic.log; then rm -f $@; exit 1; fi
+	@grep -q '<< end >>' $@ || { echo "Magic wrote no $@"; exit 1; }
 
 logic:
 	@mkdir -p build/logic

@@ -1,0 +1,555 @@
+# Cell array layout
+
+snap internal
+
+# Convert microns to internal units (5 nm)
+proc u {x} {
+    return [expr {round($x * 200.0)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc mcon {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Label a net on a metal
+proc pin {name layer x y} {
+    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
+# Device geometry
+# Offsets are those of the kit's generator with one finger and the gate contact on
+# the channel side: the top for an nfet, the bottom for a pfet.
+proc half_width {model l} {
+    if {[string match *g5v0d10v5 $model]} {
+        return 1.39
+    }
+    return [expr {$l / 2.0 + 0.29}]
+}
+
+proc pad_offset {model l} {
+    if {[string match *g5v0d10v5 $model]} {
+        return 0.395
+    }
+    return [expr {$l / 2.0 + 0.145}]
+}
+
+# Place one device with its diffusion edge on the row line
+proc place_device {name model w l x edge} {
+    set params [sky130::${model}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf 1
+    if {[string match *pfet* $model]} {
+        dict set params topc 0
+        set y [expr {$edge + $w / 2.0 - 0.18}]
+    } else {
+        dict set params botc 0
+        set y [expr {$edge + 0.155 + $w / 2.0}]
+    }
+    if {[string match *g5v0d10v5 $model]} {
+        set y [expr {$edge + 1.655}]
+    } else {
+        dict set params guard 0
+    }
+    box 0 0 0 0
+    magic::gencell sky130::$model $name {*}$params
+    select cell $name
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    move [expr {[u $x] - ($x1 + $x2) / 2}] [expr {[u $y] - ($y1 + $y2) / 2}]
+    select clear
+}
+
+# Vertical template of a leaf
+# Slots are m2 tracks: bottom for nfet drains and sources, middle for gates, top for
+# pfet drains and sources. Every y below is measured from the leaf's lower edge.
+proc template {bottom middle top widen nMax pMax} {
+    set y 0.2
+    set slots [dict create]
+    foreach {channel names} [list bottom $bottom middle $middle top $top] {
+        set list {}
+        if {$channel eq "middle"} {
+            set nEdge [expr {$y + 0.3}]
+            set y [expr {$nEdge + $nMax + 0.39 + 0.25}]
+            dict set slots nEdge $nEdge
+        }
+        if {$channel eq "top"} {
+            set pEdge [expr {$y + 0.25 + 0.435}]
+            set y [expr {$pEdge + $pMax + 0.3}]
+            dict set slots pEdge $pEdge
+            dict set slots ntap [list $y [expr {$y + 0.41}]]
+            dict set slots nwell [list [expr {$pEdge - 0.6}] [expr {$y + 0.41 + 0.18}]]
+            set y [expr {$y + 0.41 + 0.25}]
+        }
+        foreach name $names {
+            set width [expr {[lindex $name 0] in $widen ? 1.0 : 0.3}]
+            set y [expr {$y + $width / 2.0}]
+            lappend list [list $name $y $width]
+            set y [expr {$y + $width / 2.0 + 0.16}]
+        }
+        dict set slots $channel $list
+        if {$channel eq "bottom"} {
+            set y [expr {$y + 0.09}]
+            dict set slots ptap [list $y [expr {$y + 0.41}]]
+            set y [expr {$y + 0.41}]
+        }
+    }
+    dict set slots height [expr {$y + 0.04}]
+    return $slots
+}
+
+proc slot_y {template channel net} {
+    foreach slot [dict get $template $channel] {
+        lassign $slot names y width
+        if {$net in $names} {
+            return $y
+        }
+    }
+    return ""
+}
+
+proc slot_width {template channel net} {
+    foreach slot [dict get $template $channel] {
+        lassign $slot names y width
+        if {$net in $names} {
+            return $width
+        }
+    }
+    return ""
+}
+
+# Draw one leaf cell
+# spec holds: p and n (one device or - per column), hv (a last nfet of its own
+# column), ties (pfet and nfet body nets), full (nets whose tracks reach both edges),
+# right (net and channel of a track that reaches the right edge), access (m3 lines with their extent), and the template.
+proc leaf {cellname spec} {
+    load $cellname
+    set t [dict get $spec template]
+    set nEdge [dict get $t nEdge]
+    set pEdge [dict get $t pEdge]
+    lassign [dict get $spec ties] pTie nTie
+    set full [dict get $spec full]
+    set right [expr {[dict exists $spec right] ? [dict get $spec right] : {}}]
+
+    # Place the columns
+    set columns [expr {max([llength [dict get $spec p]], [llength [dict get $spec n]])}]
+    set x 0.3
+    set previous 0
+    set centres {}
+    for {set c 0} {$c < $columns} {incr c} {
+        set width 0
+        foreach row {p n} {
+            set device [lindex [dict get $spec $row] $c]
+            if {$device ne "" && $device ne "-"} {
+                lassign $device name model w l
+                set width [expr {max($width, [half_width $model $l])}]
+            }
+        }
+        set x [expr {$x + $previous + $width + ($c ? 0.34 : 0)}]
+        lappend centres $x
+        set previous $width
+    }
+    set rowEnd [expr {$x + $previous}]
+
+    # Collect pads, gates and bars per row
+    set pads {}
+    set gates {}
+    foreach row {p n} {
+        set c 0
+        foreach device [dict get $spec $row] {
+            if {$device ne "-"} {
+                lassign $device name model w l left gate rightNet
+                set xc [lindex $centres $c]
+                set name ${cellname}_$name
+                place_device $name $model $w $l $xc [expr {$row eq "p" ? $pEdge : $nEdge}]
+                set offset [pad_offset $model $l]
+                lappend pads [list $row $c [expr {$xc - $offset}] $left $w]
+                lappend pads [list $row $c [expr {$xc + $offset}] $rightNet $w]
+                lappend gates [list $row $c $xc $gate $w $model]
+            }
+            incr c
+        }
+    }
+    set hvRight $rowEnd
+    if {[dict exists $spec hv]} {
+        lassign [dict get $spec hv] name model w l left gate rightNet
+        set xc [expr {$rowEnd + 0.9 + [half_width $model $l]}]
+        set name ${cellname}_$name
+        place_device $name $model $w $l $xc $nEdge
+        set offset [pad_offset $model $l]
+        lappend pads [list n $columns [expr {$xc - $offset}] $left $w]
+        lappend pads [list n $columns [expr {$xc + $offset}] $rightNet $w]
+        lappend gates [list n $columns $xc $gate $w $model]
+        set hvRight [expr {$xc + [half_width $model $l]}]
+
+        # Tie the guard ring of the HV device to the nfet body net
+        set ring [expr {$nEdge + 1.655 - 2.31}]
+        mcon [expr {$xc - 0.8}] $ring
+        lappend pads [list ring $columns [expr {$xc - 0.8}] $nTie 0]
+    }
+
+    # Group facing pads of one net into bars
+    set groups {}
+    set sorted [lsort -real -index 2 $pads]
+    foreach row {p n ring} {
+        set last {}
+        foreach pad $sorted {
+            lassign $pad padRow c xp net w
+            if {$padRow ne $row} continue
+            if {$last ne "" && [lindex $last 3] eq $net && [lindex $last 1] == $c - 1 \
+                    && [lindex $last 2] < $xp && $row ne "ring"} {
+                set yBar [expr {$row eq "p" ? $pEdge + 0.05 : $nEdge + 0.05}]
+                rect metal1 [expr {[lindex $last 2] - 0.115}] $yBar [expr {$xp + 0.115}] [expr {$yBar + 0.26}]
+                set last $pad
+                continue
+            }
+            if {$net ne "-"} {
+                lappend groups $pad
+            }
+            set last $pad
+        }
+    }
+
+    # Find the channels each net needs
+    set uses [dict create]
+    foreach pad $groups {
+        lassign $pad row c xp net
+        dict lappend uses $net [expr {$row eq "p" ? "top" : "bottom"}]
+    }
+    foreach gate $gates {
+        dict lappend uses [lindex $gate 3] middle
+    }
+    foreach net $full {
+        dict lappend uses $net full
+    }
+    set accessNets {}
+    foreach line [dict get $spec access] {
+        lappend accessNets [lindex $line 0]
+        dict lappend uses [lindex $line 0] access
+    }
+    foreach pair $right {
+        dict lappend uses [lindex $pair 0] full
+    }
+
+    # Check that every connection has a slot
+    set tracks [dict create]
+    dict for {net where} $uses {
+        set channels [lsort -unique [lsearch -all -inline -not [lsearch -all -inline -not $where full] access]]
+        if {[llength $where] < 2} continue
+        foreach channel $channels {
+            if {[slot_y $t $channel $net] eq ""} {
+                error "$cellname: net $net needs a slot in the $channel channel"
+            }
+            dict set tracks $net $channel {}
+        }
+    }
+
+    # Give nets that run on to a neighbour a track in each of their slots
+    foreach net $full {
+        foreach channel {bottom middle top} {
+            if {[slot_y $t $channel $net] ne "" && ![dict exists $tracks $net]} {
+                dict set tracks $net $channel {}
+            }
+        }
+    }
+    foreach pair $right {
+        lassign $pair net channel
+        if {![dict exists $tracks $net $channel]} {
+            dict set tracks $net $channel {}
+        }
+    }
+
+    # Check that no two nets share a slot
+    set taken [dict create]
+    dict for {net channels} $tracks {
+        foreach channel [dict keys $channels] {
+            set key "$channel [slot_y $t $channel $net]"
+            if {[dict exists $taken $key]} {
+                error "$cellname: nets $net and [dict get $taken $key] share a slot in the $channel channel"
+            }
+            dict set taken $key $net
+        }
+    }
+
+    # Draw the stubs from pads and gates to their tracks
+    set tieDone 0
+    foreach pad $groups {
+        lassign $pad row c xp net w
+        if {![dict exists $tracks $net]} continue
+        if {$row eq "p"} {
+            set yt [slot_y $t top $net]
+            rect metal1 [expr {$xp - 0.13}] [expr {$pEdge + 0.05}] [expr {$xp + 0.13}] [expr {$yt + 0.18}]
+            if {$net eq $pTie} {
+                mcon $xp [expr {[lindex [dict get $t ntap] 0] + 0.205}]
+                incr tieDone
+            }
+            via1 $xp $yt
+            dict set tracks $net top [concat [dict get $tracks $net top] $xp]
+        } else {
+            set yt [slot_y $t bottom $net]
+            set start [expr {$row eq "ring" ? $nEdge - 0.5 : $nEdge + 0.31}]
+            rect metal1 [expr {$xp - 0.13}] [expr {$yt - 0.18}] [expr {$xp + 0.13}] $start
+            if {$net eq $nTie && $row eq "n"} {
+                mcon $xp [expr {[lindex [dict get $t ptap] 0] + 0.205}]
+                incr tieDone
+            }
+            via1 $xp $yt
+            dict set tracks $net bottom [concat [dict get $tracks $net bottom] $xp]
+        }
+    }
+    if {$tieDone < 2} {
+        error "$cellname: a tap strip has no source on its body net"
+    }
+    foreach gate $gates {
+        lassign $gate row c xc net w model
+        set yt [slot_y $t middle $net]
+        if {$row eq "n"} {
+            set padTop [expr {[string match *g5v0d10v5 $model] ? $nEdge + 1.505 : $nEdge + $w + 0.16}]
+            set partner [lsearch -inline -index 1 [lsearch -all -inline -index 0 $gates p] $c]
+            if {$partner ne "" && [lindex $partner 3] eq $net} {
+                rect metal1 [expr {$xc - 0.13}] [expr {$padTop + 0.05}] [expr {$xc + 0.13}] [expr {$pEdge - 0.435 + 0.18}]
+            } elseif {$partner ne "" && $yt >= [slot_y $t middle [lindex $partner 3]]} {
+                error "$cellname: gate stubs of column $c cross"
+            } else {
+                rect metal1 [expr {$xc - 0.13}] [expr {$padTop + 0.05}] [expr {$xc + 0.13}] [expr {$yt + 0.18}]
+            }
+        } else {
+            rect metal1 [expr {$xc - 0.13}] [expr {$yt - 0.18}] [expr {$xc + 0.13}] [expr {$pEdge - 0.255}]
+        }
+        set existing [expr {[dict exists $tracks $net middle] ? [dict get $tracks $net middle] : {}}]
+        if {$xc ni $existing} {
+            via1 $xc $yt
+            dict set tracks $net middle [concat $existing $xc]
+        }
+    }
+
+    # Join the channels of a net with an m1 jumper, or with its m3 access line
+    set x [expr {max($rowEnd, $hvRight) + 0.5}]
+    dict for {net channels} $tracks {
+        if {[dict size $channels] < 2 || $net in $accessNets} continue
+        set ys {}
+        dict for {channel xs} $channels {
+            set yt [slot_y $t $channel $net]
+            lappend ys $yt
+            via1 $x $yt
+            dict set tracks $net $channel [concat $xs $x]
+        }
+        rect metal1 [expr {$x - 0.13}] [expr "min([join $ys ,]) - 0.18"] [expr {$x + 0.13}] [expr "max([join $ys ,]) + 0.18"]
+        set x [expr {$x + 0.46}]
+    }
+    set x [expr {$x + 0.1}]
+    set height [dict get $t height]
+    set lines [dict create]
+    foreach line [dict get $spec access] {
+        lassign $line net extent
+        set x [expr {$x + 0.2}]
+        if {![dict exists $tracks $net]} {
+            error "$cellname: access line $net meets no track"
+        }
+        set ys {}
+        dict for {channel xs} [dict get $tracks $net] {
+            set yt [slot_y $t $channel $net]
+            via2 $x $yt
+            lappend ys $yt
+            dict set tracks $net $channel [concat $xs $x]
+        }
+        if {$extent eq "full"} {
+            rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $height
+        } else {
+            set low [expr "min([join $ys ,])"]
+            set high [expr "max([join $ys ,])"]
+            rect metal3 [expr {$x - 0.2}] [expr {min(0.5, $low - 0.2)}] [expr {$x + 0.2}] [expr {max($height - 0.5, $high + 0.2)}]
+        }
+        dict set lines $net $x
+        pin $net metal3 $x [expr {$height / 2.0}]
+        set x [expr {$x + 0.54}]
+    }
+    set width [expr {$x + 0.3}]
+    if {[dict exists $spec width]} {
+        set width [expr {max($width, [dict get $spec width])}]
+    }
+
+    # Draw the tracks
+    dict for {net channels} $tracks {
+        dict for {channel xs} $channels {
+            set yt [slot_y $t $channel $net]
+            set w [slot_width $t $channel $net]
+            if {$xs eq ""} {
+                set xs [list 0 $width]
+            }
+            set x1 [expr "min([join $xs ,]) - 0.2"]
+            set x2 [expr "max([join $xs ,]) + 0.2"]
+            if {$net in $full} {
+                set x1 0
+                set x2 $width
+            }
+            if {[list $net $channel] in $right} {
+                set x2 $width
+            }
+            rect metal2 $x1 [expr {$yt - $w / 2.0}] $x2 [expr {$yt + $w / 2.0}]
+        }
+    }
+
+    # Draw the tap strips and the well
+    lassign [dict get $t ptap] y1 y2
+    set tapEnd [expr {[dict exists $spec hv] ? $rowEnd + 0.3 : $width - 0.3}]
+    rect psubstratepdiff 0.3 $y1 $tapEnd $y2
+    rect psubstratepcontact 0.5 [expr {$y1 + 0.12}] [expr {$tapEnd - 0.2}] [expr {$y2 - 0.12}]
+    rect locali 0.42 [expr {$y1 + 0.12}] [expr {$tapEnd - 0.12}] [expr {$y2 - 0.12}]
+    lassign [dict get $t ntap] y1 y2
+    set tapEnd [expr {[dict exists $spec hv] ? $rowEnd + 0.3 : $width - 0.3}]
+    rect nsubstratendiff 0.3 $y1 $tapEnd $y2
+    rect nsubstratencontact 0.5 [expr {$y1 + 0.12}] [expr {$tapEnd - 0.2}] [expr {$y2 - 0.12}]
+    rect locali 0.42 [expr {$y1 + 0.12}] [expr {$tapEnd - 0.12}] [expr {$y2 - 0.12}]
+    lassign [dict get $t nwell] y1 y2
+    rect nwell 0 $y1 $width $y2
+
+    property FIXED_BBOX "0 0 [u $width] [u $height]"
+    save $cellname
+    return [dict create width $width height $height lines $lines]
+}
+
+# Device models
+set nfet sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set nhv sky130_fd_pr__nfet_g5v0d10v5
+
+# Site: decode, retiming flip-flop and enable driver
+# Each device is name, model, w, l, left net, gate net, right net.
+set site [dict create ties {VDD18 VSS} full {} p [list \
+    [list XMP1 $pfet 0.84 0.15 VDD18 ROWF a] \
+    [list XMP2 $pfet 0.84 0.15 a ROWS enb] \
+    [list XMP3 $pfet 0.84 0.15 enb COLN a] \
+    [list XMP4 $pfet 0.84 0.15 VDD18 CLK ckb] \
+    [list XMP5 $pfet 0.42 0.15 enb ckb m] \
+    [list XMP6 $pfet 0.84 0.15 mb m VDD18] \
+    [list XMP7 $pfet 0.42 0.15 VDD18 mb mhp] \
+    [list XMP8 $pfet 0.42 0.15 mhp CLK m] \
+    [list XMP9 $pfet 0.42 0.15 mb CLK s] \
+    [list XMP10 $pfet 0.84 0.15 sb s VDD18] \
+    [list XMP11 $pfet 0.42 0.15 VDD18 sb shp] \
+    [list XMP12 $pfet 0.42 0.15 shp ckb s] \
+    [list XMP13 $pfet 5.04 0.15 VDD18 PD ensp] \
+    [list XMP14 $pfet 5.04 0.15 ensp sb ENS]] n [list \
+    [list XMN1 $nfet 0.42 0.15 VSS ROWF enb] \
+    [list XMN2 $nfet 0.42 0.15 enb ROWS b] \
+    [list XMN3 $nfet 0.42 0.15 b COLN VSS] \
+    [list XMN4 $nfet 0.42 0.15 VSS CLK ckb] \
+    [list XMN9 $nfet 0.42 0.15 s ckb mb] \
+    [list XMN6 $nfet 0.42 0.15 mb m VSS] \
+    [list XMN7 $nfet 0.42 0.15 VSS mb mhn] \
+    [list XMN5 $nfet 0.42 0.15 enb CLK m] \
+    [list XMN12 $nfet 0.42 0.15 s CLK shn] \
+    [list XMN10 $nfet 0.42 0.15 sb s VSS] \
+    [list XMN11 $nfet 0.42 0.15 VSS sb shn] \
+    [list XMN8 $nfet 0.42 0.15 m ckb mhn] \
+    [list XMN14 $nfet 0.84 0.15 VSS PD ENS] \
+    [list XMN13 $nfet 1.68 0.15 ENS sb VSS]] access {
+    {ROWF inset} {ROWS inset} {COLN inset} {ENS inset} {CLK full} {PD full} {VDD18 full} {VSS full}}]
+dict set site template [template \
+    {VSS enb ckb s mb mhn m shn sb ENS} \
+    {ROWF ROWS COLN CLK PD ckb m mb s sb} \
+    {VDD18 a enb ckb m mb s sb ENS} {} 1.68 5.04]
+
+# Cell: LOG flip-flop and enable buffer, then one slice per unit
+# The two share one template, so that the carrier, rail, cascode and drain tracks of a
+# row of cells run on through every flip-flop and slice. A slot names one net of each.
+set flop [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT} right {{enp middle}} p [list \
+    [list XMP1 $pfet 0.84 0.15 logb LOG VDRV] \
+    [list XMP2 $pfet 1.68 0.15 VDRV ENS mpu] \
+    [list XMP3 $pfet 1.68 0.15 mpu logb m] \
+    [list XMP4 $plvt 1.68 0.35 mb m VDRV] \
+    [list XMP5 $plvt 0.84 0.35 VDRV mb mhp] \
+    [list XMP6 $pfet 0.84 0.15 mhp LOG m] \
+    [list XMP7 $pfet 1.68 0.15 VDRV mb spu] \
+    [list XMP8 $pfet 1.68 0.15 spu LOG s] \
+    [list XMP9 $pfet 0.84 0.15 sb s VDRV] \
+    [list XMP10 $pfet 0.42 0.15 VDRV sb shp] \
+    [list XMP11 $pfet 0.42 0.15 shp logb s] \
+    [list XMP12 $pfet 1.68 0.15 VDRV s enp]] n [list \
+    [list XMN1 $nfet 0.42 0.15 logb LOG VSS] \
+    [list XMN2 $nfet 0.84 0.15 VSS ENS mpd] \
+    [list XMN6 $nfet 0.84 0.15 m logb mhn] \
+    [list XMN4 $nlvt 0.84 0.15 mb m VSS] \
+    [list XMN5 $nlvt 0.84 0.15 VSS mb mhn] \
+    [list XMN3 $nfet 0.84 0.15 mpd LOG m] \
+    [list XMN7 $nfet 0.84 0.15 spd mb VSS] \
+    [list XMN11 $nfet 0.42 0.15 shn LOG s] \
+    [list XMN9 $nfet 0.42 0.15 sb s VSS] \
+    [list XMN10 $nfet 0.42 0.15 VSS sb shn] \
+    [list XMN8 $nfet 0.84 0.15 s logb spd] \
+    [list XMN12 $nfet 0.84 0.15 VSS s enp]] access {{ENS inset}}]
+set unit [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT enp enb en gn g dn gd gx dx d} p [list \
+    [list XMP13 $pfet 0.84 0.15 enb enp VDRV] \
+    [list XMP21 $pfet 0.84 0.15 VDRV enb en] \
+    [list XMP14 $pfet 0.84 0.15 VDRV LOG gn] \
+    [list XMP15 $pfet 0.42 0.15 gn en VDRV] \
+    [list XMP22 $pfet 0.42 0.15 VDRV gn g] \
+    [list XMP19 $pfet 0.84 0.15 VDRV LOG dn] \
+    [list XMP20 $pfet 0.42 0.15 dn enb VDRV] \
+    [list XMP23 $pfet 0.42 0.15 VDRV dn gd]] n [list \
+    [list XMN13 $nfet 0.42 0.15 enb enp VSS] \
+    [list XMN21 $nfet 0.42 0.15 VSS enb en] \
+    [list XMN14 $nfet 0.42 0.15 gn LOG gx] \
+    [list XMN15 $nfet 0.42 0.15 gx en VSS] \
+    [list XMN22 $nfet 0.42 0.15 VSS gn g] \
+    [list XMN19 $nfet 0.42 0.15 dn LOG dx] \
+    [list XMN20 $nfet 0.42 0.15 dx enb VSS] \
+    [list XMN23 $nfet 0.42 0.15 VSS dn gd] \
+    [list XMN17 $nfet 0.42 0.3 VSS gd VSS] \
+    [list XMN16 $nfet 0.42 0.3 VSS g d]] hv [list XMN18 $nhv 3 0.5 d VCAS OUT] access {}]
+set cellTemplate [template \
+    {OUT VSS {enb logb} {en m} {gn mb} {g s} {dn sb} {gd enp} {mpd gx} {mhn dx} {spd d} shn} \
+    {enp {enb ENS} LOG {en logb} {gn m} {dn mb} {g s} {gd sb} VCAS} \
+    {VDRV {enb logb} {en m} {gn mb} {g s} {dn sb} {gd enp}} {OUT} 0.84 1.68]
+dict set flop template $cellTemplate
+dict set unit template $cellTemplate
+
+# Draw the leaves
+set siteLeaf [leaf dpa_site $site]
+set flopLeaf [leaf dpa_cell_flop $flop]
+set unitLeaf [leaf dpa_cell_unit $unit]
+puts "site [dict get $siteLeaf width] x [dict get $siteLeaf height] um"
+puts "flip-flop [dict get $flopLeaf width] x [dict get $flopLeaf height] um"
+puts "unit [dict get $unitLeaf width] x [dict get $unitLeaf height] um"
+
+# Cells of 8, 4, 2 and 1 units
+# Every port is labelled on its own track, so that a cell can be checked alone.
+foreach units {8 4 2 1} {
+    load dpa_cell$units
+    box 0 0 0 0
+    getcell dpa_cell_flop child 0 0 parent 0 0
+    for {set k 0} {$k < $units} {incr k} {
+        set x [expr {[dict get $flopLeaf width] + $k * [dict get $unitLeaf width]}]
+        getcell dpa_cell_unit child 0 0 parent [u $x] 0
+    }
+    foreach {net channel} {LOG middle VCAS middle VDRV top VSS bottom OUT bottom} {
+        pin $net metal2 0.3 [slot_y $cellTemplate $channel $net]
+    }
+    pin ENS metal3 [dict get $flopLeaf lines ENS] [expr {[dict get $flopLeaf height] / 2.0}]
+    save dpa_cell$units
+}
+
+writeall force
+quit -noprompt
