@@ -32,9 +32,9 @@ build/xschem/%.spice: xschem/%.sch
 	@if grep -q "'units'" $@; then sed -i 's/^\(\.subckt $* .*[^ ]\) *$$/\1 units=1/' $@; fi
 
 # Layout of the array, drawn in Magic with the kit's device generators
-layout: build/layout/dpa_cell8.mag
+layout: build/layout/dpa_array.mag
 
-build/layout/dpa_cell8.mag: layout/dpa_array.tcl
+build/layout/dpa_array.mag: layout/dpa_array.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/dpa_array.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }

@@ -551,5 +551,164 @@ foreach units {8 4 2 1} {
     save dpa_cell$units
 }
 
+# Array floorplan
+# Each row holds one site between its P cell, mirrored on the left, and its N cell on
+# the right, so the two halves see the same gradients. Thermometer cells alternate
+# above and below the middle of the column in their order of turning on, so the
+# centroid of the cells that are on stays near the middle at every code.
+set rows {l0 l2 t13 t11 t9 t7 t5 t3 t1 t0 t2 t4 t6 t8 t10 t12 t14 l1}
+set pitch [expr {max([dict get $siteLeaf height], [dict get $flopLeaf height])}]
+set top [expr {[llength $rows] * $pitch}]
+set siteWidth [dict get $siteLeaf width]
+set cellWidth [expr {[dict get $flopLeaf width] + 8 * [dict get $unitLeaf width]}]
+set sitePin [dict get $siteLeaf lines]
+set flopEns [dict get $flopLeaf lines ENS]
+
+# Decode lines run beside the sites, on the N side
+set decode {ROWF0 ROWF1 ROWF2 ROWF3 ROWS0 ROWS1 ROWS2 ROWS3 COLN0 COLN1 COLN2 COLN3 LSB0 LSB1 LSB2}
+set decodeX [dict create]
+set x [expr {$siteWidth + 1.2}]
+foreach net $decode {
+    dict set decodeX $net $x
+    set x [expr {$x + 0.74}]
+}
+set nStart [expr {$x + 1.0}]
+set pStart -2.0
+
+# Buses of each half: net, width and the channel of its track in the cells
+set buses {{LOG 0.4 middle} {VCAS 0.4 middle} {VDRV 2.0 top} {VSS 2.0 bottom} {OUT 5.0 bottom}}
+proc bus_places {start direction} {
+    global buses
+    set places [dict create]
+    set edge $start
+    foreach bus $buses {
+        lassign $bus net width
+        dict set places $net [expr {$edge + $direction * $width / 2.0}]
+        set edge [expr {$edge + $direction * ($width + 0.8)}]
+    }
+    return $places
+}
+set nBus [bus_places [expr {$nStart + $cellWidth + 1.0}] 1]
+set pBus [bus_places [expr {$pStart - $cellWidth - 1.0}] -1]
+
+load dpa_array
+
+# Place the rows
+set r 0
+foreach entry $rows {
+    set y [expr {$r * $pitch}]
+    set units [expr {[string index $entry 0] eq "t" ? 8 : 1 << [string range $entry 1 end]}]
+    set width [expr {[dict get $flopLeaf width] + $units * [dict get $unitLeaf width]}]
+    box 0 0 0 0
+    getcell dpa_site child 0 0 parent 0 [u $y]
+    getcell dpa_cell$units child 0 0 parent [u $nStart] [u $y]
+    getcell dpa_cell$units h child 0 0 parent [u $pStart] [u $y]
+
+    # Join the pass-through tracks of both cells to their buses
+    foreach bus $buses {
+        lassign $bus net busWidth channel
+        set yt [expr {$y + [slot_y $cellTemplate $channel $net]}]
+        set w [slot_width $cellTemplate $channel $net]
+        foreach {half end places} [list n [expr {$nStart + $width}] $nBus p [expr {$pStart - $width}] $pBus] {
+            set xb [dict get $places $net]
+            set far [expr {$xb + ($half eq "n" ? 1 : -1) * ($busWidth / 2.0 + 0.05)}]
+            rect metal2 $end [expr {$yt - $w / 2.0}] $far [expr {$yt + $w / 2.0}]
+            set count [expr {max(1, int(($busWidth - 0.2) / 0.45))}]
+            foreach dy [expr {$w > 0.5 ? {-0.25 0.25} : {0}}] {
+                for {set k 0} {$k < $count} {incr k} {
+                    via2 [expr {$xb + ($k - ($count - 1) / 2.0) * 0.45}] [expr {$yt + $dy}]
+                }
+            }
+        }
+    }
+
+    # Feed the site from the decode lines, or tie the row and column inputs of an LSB site low
+    set ensY [expr {$y + 5.0}]
+    if {[string index $entry 0] eq "t"} {
+        set k [string range $entry 1 end]
+        set inputs [list ROWF ROWF[expr {$k / 4}] ROWS ROWS[expr {$k / 4}] COLN COLN[expr {$k % 4}]]
+    } else {
+        set inputs [list ROWF LSB[string range $entry 1 end] ROWS VSS COLN VSS]
+    }
+    set yStub [expr {$y + 2.0}]
+    foreach {pin net} $inputs {
+        set x1 [dict get $sitePin $pin]
+        set x2 [expr {$net eq "VSS" ? [dict get $sitePin VSS] : [dict get $decodeX $net]}]
+        rect metal4 [expr {$x1 - 0.2}] [expr {$yStub - 0.2}] [expr {$x2 + 0.2}] [expr {$yStub + 0.2}]
+        via3 $x1 $yStub
+        via3 $x2 $yStub
+        set yStub [expr {$yStub + 1.0}]
+    }
+
+    # Carry the site output to both cells
+    set xp [expr {$pStart - $flopEns}]
+    set xn [expr {$nStart + $flopEns}]
+    rect metal4 [expr {$xp - 0.2}] [expr {$ensY - 0.2}] [expr {$xn + 0.2}] [expr {$ensY + 0.2}]
+    via3 $xp $ensY
+    via3 [dict get $sitePin ENS] $ensY
+    via3 $xn $ensY
+    incr r
+}
+
+# Draw the vertical lines: decode lines, shared site inputs and the buses
+set bottom -3.0
+foreach net $decode {
+    set x [dict get $decodeX $net]
+    rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$top + 1.0}]
+}
+foreach net {CLK PD VDD18 VSS} {
+    set x [dict get $sitePin $net]
+    rect metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$top + 1.0}]
+}
+foreach places [list $nBus $pBus] {
+    foreach bus $buses {
+        lassign $bus net width
+        set x [dict get $places $net]
+        rect metal3 [expr {$x - $width / 2.0}] $bottom [expr {$x + $width / 2.0}] [expr {$top + 1.0}]
+    }
+
+    # Double the drain bus on m4
+    set x [dict get $places OUT]
+    rect metal4 [expr {$x - 2.5}] $bottom [expr {$x + 2.5}] [expr {$top + 1.0}]
+    for {set yv [expr {$bottom + 0.5}]} {$yv < $top + 0.5} {set yv [expr {$yv + 2.0}]} {
+        for {set k -3} {$k <= 3} {incr k} {
+            via3 [expr {$x + $k * 0.65}] $yv
+        }
+    }
+}
+
+# Join the grounds of both halves and the sites below the rows
+set yGround [expr {$bottom + 1.0}]
+set xLeft [expr {[dict get $pBus VSS] - 0.8}]
+set xRight [expr {[dict get $nBus VSS] + 0.8}]
+rect metal4 $xLeft [expr {$yGround - 0.5}] $xRight [expr {$yGround + 0.5}]
+via3 [dict get $sitePin VSS] $yGround
+foreach x [list [dict get $pBus VSS] [dict get $nBus VSS]] {
+    foreach dx {-0.45 0 0.45} {
+        via3 [expr {$x + $dx}] $yGround
+    }
+}
+
+# Label the ports in the order of the schematic
+set labelY [expr {$top + 0.6}]
+set ports {}
+foreach net $decode {
+    lappend ports $net metal3 [dict get $decodeX $net] $labelY
+}
+lappend ports GCLK metal3 [dict get $sitePin CLK] $labelY PD metal3 [dict get $sitePin PD] $labelY
+lappend ports LOGP metal3 [dict get $pBus LOG] $labelY LOGN metal3 [dict get $nBus LOG] $labelY
+lappend ports OUTP metal4 [dict get $pBus OUT] $labelY OUTN metal4 [dict get $nBus OUT] $labelY
+lappend ports VCASP metal3 [dict get $pBus VCAS] $labelY VCASN metal3 [dict get $nBus VCAS] $labelY
+lappend ports VDRVP metal3 [dict get $pBus VDRV] $labelY VDRVN metal3 [dict get $nBus VDRV] $labelY
+lappend ports VDD18 metal3 [dict get $sitePin VDD18] $labelY VSS metal4 [dict get $sitePin VSS] $yGround
+set index 1
+foreach {net layer x y} $ports {
+    pin $net $layer $x $y
+    port make $index
+    incr index
+}
+save dpa_array
+puts "array [expr {[dict get $pBus OUT] - 2.5}] to [expr {[dict get $nBus OUT] + 2.5}] by $bottom to [expr {$top + 1.0}] um"
+
 writeall force
 quit -noprompt
