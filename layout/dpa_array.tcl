@@ -342,21 +342,36 @@ proc leaf {cellname spec} {
         }
     }
 
-    # Join the channels of a net with an m1 jumper, or with its m3 access line
-    set x [expr {max($rowEnd, $hvRight) + 0.5}]
+    # Join the channels of a net with an m3 jumper over the devices
+    # A jumper keeps clear of the vias of its own net, so that no via2 stands on a via1.
+    set jumpers {}
     dict for {net channels} $tracks {
         if {[dict size $channels] < 2 || $net in $accessNets} continue
+        set vias [concat {*}[dict values $channels]]
+        for {set k 0} {1} {incr k} {
+            set x [expr {0.5 + 0.05 * $k}]
+            if {$x > $rowEnd - 0.4} {
+                error "$cellname: no room for the jumper of $net"
+            }
+            set clear 1
+            foreach other [concat $jumpers $vias] limit [concat [lmap j $jumpers {expr 0.7}] [lmap v $vias {expr 0.35}]] {
+                if {abs($x - $other) < $limit} {
+                    set clear 0
+                }
+            }
+            if {$clear} break
+        }
+        lappend jumpers $x
         set ys {}
         dict for {channel xs} $channels {
             set yt [slot_y $t $channel $net]
             lappend ys $yt
-            via1 $x $yt
+            via2 $x $yt
             dict set tracks $net $channel [concat $xs $x]
         }
-        rect metal1 [expr {$x - 0.13}] [expr "min([join $ys ,]) - 0.18"] [expr {$x + 0.13}] [expr "max([join $ys ,]) + 0.18"]
-        set x [expr {$x + 0.46}]
+        rect metal3 [expr {$x - 0.2}] [expr "min([join $ys ,]) - 0.2"] [expr {$x + 0.2}] [expr "max([join $ys ,]) + 0.2"]
     }
-    set x [expr {$x + 0.1}]
+    set x [expr {max($rowEnd, $hvRight) + 0.1}]
     set height [dict get $t height]
     set lines [dict create]
     foreach line [dict get $spec access] {
@@ -552,12 +567,16 @@ foreach units {8 4 2 1} {
 }
 
 # Array floorplan
-# Each row holds one site between its P cell, mirrored on the left, and its N cell on
-# the right, so the two halves see the same gradients. Thermometer cells alternate
-# above and below the middle of the column in their order of turning on, so the
-# centroid of the cells that are on stays near the middle at every code.
+# Each row holds a P cell, mirrored on the left, and an N cell on the right of the
+# sites, so the two halves see the same gradients. The sites stand in pairs, one pair
+# to two rows. Thermometer cells alternate above and below the middle row in their
+# order of turning on, so the centroid of the cells that are on stays near the middle
+# at every code.
 set rows {l0 l2 t13 t11 t9 t7 t5 t3 t1 t0 t2 t4 t6 t8 t10 t12 t14 l1}
-set pitch [expr {max([dict get $siteLeaf height], [dict get $flopLeaf height])}]
+set pitch [dict get $flopLeaf height]
+if {[dict get $siteLeaf height] > 2 * $pitch - 1.0} {
+    error "a pair of sites does not fit in two rows"
+}
 set top [expr {[llength $rows] * $pitch}]
 set siteWidth [dict get $siteLeaf width]
 set cellWidth [expr {[dict get $flopLeaf width] + 8 * [dict get $unitLeaf width]}]
@@ -567,7 +586,7 @@ set flopEns [dict get $flopLeaf lines ENS]
 # Decode lines run beside the sites, on the N side
 set decode {ROWF0 ROWF1 ROWF2 ROWF3 ROWS0 ROWS1 ROWS2 ROWS3 COLN0 COLN1 COLN2 COLN3 LSB0 LSB1 LSB2}
 set decodeX [dict create]
-set x [expr {$siteWidth + 1.2}]
+set x [expr {2 * $siteWidth + 1.2}]
 foreach net $decode {
     dict set decodeX $net $x
     set x [expr {$x + 0.74}]
@@ -599,8 +618,11 @@ foreach entry $rows {
     set y [expr {$r * $pitch}]
     set units [expr {[string index $entry 0] eq "t" ? 8 : 1 << [string range $entry 1 end]}]
     set width [expr {[dict get $flopLeaf width] + $units * [dict get $unitLeaf width]}]
+    set pair [expr {$r % 2}]
+    set yPair [expr {$y - $pair * $pitch}]
+    set xSite [expr {$pair * $siteWidth}]
     box 0 0 0 0
-    getcell dpa_site child 0 0 parent 0 [u $y]
+    getcell dpa_site child 0 0 parent [u $xSite] [u $yPair]
     getcell dpa_cell$units child 0 0 parent [u $nStart] [u $y]
     getcell dpa_cell$units h child 0 0 parent [u $pStart] [u $y]
 
@@ -623,17 +645,19 @@ foreach entry $rows {
     }
 
     # Feed the site from the decode lines, or tie the row and column inputs of an LSB site low
-    set ensY [expr {$y + 5.0}]
+    # The right site of a pair serves the upper row, whose carrier lines it reaches near
+    # its own top.
+    set ensY [expr {$pair ? $y + 1.6 : $y + 5.0}]
     if {[string index $entry 0] eq "t"} {
         set k [string range $entry 1 end]
         set inputs [list ROWF ROWF[expr {$k / 4}] ROWS ROWS[expr {$k / 4}] COLN COLN[expr {$k % 4}]]
     } else {
         set inputs [list ROWF LSB[string range $entry 1 end] ROWS VSS COLN VSS]
     }
-    set yStub [expr {$y + 2.0}]
+    set yStub [expr {$yPair + ($pair ? 7.0 : 2.0)}]
     foreach {pin net} $inputs {
-        set x1 [dict get $sitePin $pin]
-        set x2 [expr {$net eq "VSS" ? [dict get $sitePin VSS] : [dict get $decodeX $net]}]
+        set x1 [expr {$xSite + [dict get $sitePin $pin]}]
+        set x2 [expr {$net eq "VSS" ? $xSite + [dict get $sitePin VSS] : [dict get $decodeX $net]}]
         rect metal4 [expr {$x1 - 0.2}] [expr {$yStub - 0.2}] [expr {$x2 + 0.2}] [expr {$yStub + 0.2}]
         via3 $x1 $yStub
         via3 $x2 $yStub
@@ -645,7 +669,7 @@ foreach entry $rows {
     set xn [expr {$nStart + $flopEns}]
     rect metal4 [expr {$xp - 0.2}] [expr {$ensY - 0.2}] [expr {$xn + 0.2}] [expr {$ensY + 0.2}]
     via3 $xp $ensY
-    via3 [dict get $sitePin ENS] $ensY
+    via3 [expr {$xSite + [dict get $sitePin ENS]}] $ensY
     via3 $xn $ensY
     incr r
 }
@@ -656,9 +680,22 @@ foreach net $decode {
     set x [dict get $decodeX $net]
     rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$top + 1.0}]
 }
+set yStrap [expr {$top + 0.8}]
 foreach net {CLK PD VDD18 VSS} {
-    set x [dict get $sitePin $net]
-    rect metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$top + 1.0}]
+    foreach xSite [list 0 $siteWidth] {
+        set x [expr {$xSite + [dict get $sitePin $net]}]
+        rect metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$yStrap + 0.3}]
+        if {$net ne "VSS"} {
+            via3 $x $yStrap
+        }
+    }
+
+    # Join the two site columns above the rows
+    if {$net ne "VSS"} {
+        rect metal4 [expr {[dict get $sitePin $net] - 0.2}] [expr {$yStrap - 0.2}] \
+            [expr {$siteWidth + [dict get $sitePin $net] + 0.2}] [expr {$yStrap + 0.2}]
+        set yStrap [expr {$yStrap + 0.8}]
+    }
 }
 foreach places [list $nBus $pBus] {
     foreach bus $buses {
@@ -683,6 +720,7 @@ set xLeft [expr {[dict get $pBus VSS] - 0.8}]
 set xRight [expr {[dict get $nBus VSS] + 0.8}]
 rect metal4 $xLeft [expr {$yGround - 0.5}] $xRight [expr {$yGround + 0.5}]
 via3 [dict get $sitePin VSS] $yGround
+via3 [expr {$siteWidth + [dict get $sitePin VSS]}] $yGround
 foreach x [list [dict get $pBus VSS] [dict get $nBus VSS]] {
     foreach dx {-0.45 0 0.45} {
         via3 [expr {$x + $dx}] $yGround
