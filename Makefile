@@ -2,13 +2,14 @@
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dubhe_polar.toml
 CONFIGS := signoff/dubhe_polar.toml signoff/dpa_array.toml
 
-.PHONY: all netlists array layout logic test check typical rowf-delay clean
+.PHONY: all netlists array layout layout-picture logic test check typical rowf-delay clean
 
 all: netlists array layout logic
 
@@ -40,6 +41,12 @@ build/layout/dpa_array.mag: layout/dpa_array.tcl
 	  ../../layout/dpa_array.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@if grep -i '^error' build/layout/magic.log; then rm -f $@; exit 1; fi
 	@grep -q '<< end >>' $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# Pictures of the drawn array for the docs, from the GDS that signoff writes
+layout-picture: layout
+	signoff extract signoff/dpa_array.toml
+	$(PYTHON_EXE) layout/plot_layout.py build/extracted/dpa_array.gds dpa_array doc/dpa_array.png
+	$(PYTHON_EXE) layout/plot_layout.py build/extracted/dpa_array.gds dpa_array doc/dpa_array_row.png -40 150 60 200
 
 logic:
 	@mkdir -p build/logic

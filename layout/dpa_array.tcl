@@ -139,8 +139,9 @@ proc slot_width {template channel net} {
 
 # Draw one leaf cell
 # spec holds: p and n (one device or - per column), hv (a last nfet of its own
-# column), ties (pfet and nfet body nets), full (nets whose tracks reach both edges),
-# right (net and channel of a track that reaches the right edge), access (m3 lines with their extent), and the template.
+# column), ties (pfet and nfet body nets), full (nets whose tracks reach both
+# edges), right (net and channel of a track that reaches the right edge), access
+# (m3 lines with their extent) and the template.
 proc leaf {cellname spec} {
     load $cellname
     set t [dict get $spec template]
@@ -545,9 +546,9 @@ dict set unit template $cellTemplate
 set siteLeaf [leaf dpa_site $site]
 set flopLeaf [leaf dpa_cell_flop $flop]
 set unitLeaf [leaf dpa_cell_unit $unit]
-puts "site [dict get $siteLeaf width] x [dict get $siteLeaf height] um"
-puts "flip-flop [dict get $flopLeaf width] x [dict get $flopLeaf height] um"
-puts "unit [dict get $unitLeaf width] x [dict get $unitLeaf height] um"
+foreach {name leaf} [list site $siteLeaf flip-flop $flopLeaf unit $unitLeaf] {
+    puts [format "%s %.2f x %.2f um" $name [dict get $leaf width] [dict get $leaf height]]
+}
 
 # Cells of 8, 4, 2 and 1 units
 # Every port is labelled on its own track, so that a cell can be checked alone.
@@ -645,7 +646,7 @@ foreach entry $rows {
     }
 
     # Feed the site from the decode lines, or tie the row and column inputs of an LSB site low
-    # The right site of a pair serves the upper row, whose carrier lines it reaches near
+    # The right site of a pair serves the upper row, whose flip-flops it reaches near
     # its own top.
     set ensY [expr {$pair ? $y + 1.6 : $y + 5.0}]
     if {[string index $entry 0] eq "t"} {
@@ -746,7 +747,8 @@ foreach {net layer x y} $ports {
     incr index
 }
 save dpa_array
-puts "array [expr {[dict get $pBus OUT] - 2.5}] to [expr {[dict get $nBus OUT] + 2.5}] by $bottom to [expr {$top + 1.0}] um"
+puts [format "array x %.2f to %.2f um, y %.2f to %.2f um" [expr {[dict get $pBus OUT] - 2.5}] \
+    [expr {[dict get $nBus OUT] + 2.5}] $bottom [expr {$yStrap + 0.3}]]
 
 writeall force
 quit -noprompt
