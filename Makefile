@@ -2,15 +2,16 @@
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dubhe_polar.toml
 CONFIGS := signoff/dubhe_polar.toml signoff/dpa_array.toml
 
-.PHONY: all netlists array logic test check typical rowf-delay clean
+.PHONY: all netlists array layout layout-picture logic test check typical rowf-delay clean
 
-all: netlists array logic
+all: netlists array layout logic
 
 netlists: $(NETLISTS)
 
@@ -30,6 +31,22 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; rm -f $@; exit 1; }
 	@if grep -q "'units'" $@; then sed -i 's/^\(\.subckt $* .*[^ ]\) *$$/\1 units=1/' $@; fi
+
+# Layout of the array, drawn in Magic with the kit's device generators
+layout: build/layout/dpa_array.mag
+
+build/layout/dpa_array.mag: layout/dpa_array.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/dpa_array.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@if grep -i '^error' build/layout/magic.log; then rm -f $@; exit 1; fi
+	@grep -q '<< end >>' $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# Pictures of the drawn array for the docs, from the GDS that signoff writes
+layout-picture: layout
+	signoff extract signoff/dpa_array.toml
+	$(PYTHON_EXE) layout/plot_layout.py build/extracted/dpa_array.gds dpa_array doc/dpa_array.png
+	$(PYTHON_EXE) layout/plot_layout.py build/extracted/dpa_array.gds dpa_array doc/dpa_array_row.png -40 150 60 200
 
 logic:
 	@mkdir -p build/logic
