@@ -69,8 +69,18 @@ rowf-delay: all
 	patch -d build/rowf_delay -p1 < tests/cases/rowf_delay.patch
 	cd build/rowf_delay && signoff sim signoff/dubhe_polar.toml function --corner tt | tee rowf_delay.log
 
+# Sign off every configuration at once: the array's few runs share the cores with the
+# whole circuit's long queue
 check: all test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/check
+	@pids=(); for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  jobs=$$([ $$name = dpa_array ] && echo 3 || nproc); \
+	  signoff run $$config -j $$jobs > build/check/$$name.log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build
