@@ -19,8 +19,13 @@ bsinl mixls 0 v={v(rfout)*sin(2*3.14159265*(fcarrier-fripple)*time)}
 
 .tran 20p 155n
 .control
-save v(mix0c) v(mix0s) v(mixuc) v(mixus) v(mixlc) v(mixls) v(sup18)
+save v(mix0c) v(mix0s) v(mixuc) v(mixus) v(mixlc) v(mixls) v(sup18) v(rfout)
 run
+
+* Keep the output for the spectrum of the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ripple18.txt v(rfout)
 
 * Measure over one ripple period from 55 ns, which holds 89, 90 and 91 periods of the three tones
 meas tran carrier_c integ v(mix0c) from=55n to=155n

@@ -39,8 +39,9 @@ proc inl::amplitude {times values frequency periods stop} {
     return [lindex [phasor $times $values $frequency $periods $stop] 0]
 }
 
-# Fit a straight line through code and amplitude pairs and return the worst residual in LSB
-proc inl::worst {pairs} {
+# Fit a straight line through code and amplitude pairs
+# Returns the slope and the offset.
+proc inl::line {pairs} {
     set count [llength $pairs]
     if {$count < 3} {
         error "only $count codes to fit"
@@ -61,6 +62,12 @@ proc inl::worst {pairs} {
     if {$slope <= 0} {
         error "the amplitude does not rise with the code (slope $slope)"
     }
+    return [list $slope $offset]
+}
+
+# Return the worst residual from the best-fit line in LSB
+proc inl::worst {pairs} {
+    lassign [line $pairs] slope offset
     set worst 0.0
     set worstCode ""
     foreach pair $pairs {
@@ -74,8 +81,9 @@ proc inl::worst {pairs} {
     return [dict create inl_lsb $worst worst_code $worstCode lsb_mv [expr {$slope * 1e3}]]
 }
 
-# Measure each code over the last periods of its window and judge the line
-proc inl::run {path codesPath frequency {periods 4}} {
+# Measure each code over the last periods of its window
+# Returns code and amplitude pairs in code order.
+proc inl::pairs {path codesPath frequency {periods 4}} {
     set columns [waves::read $path]
     set times [waves::column $columns time]
     set output [waves::column $columns v(rfout)]
@@ -90,10 +98,15 @@ proc inl::run {path codesPath frequency {periods 4}} {
         }
     }
     set pairs {}
-    dict for {code value} $amplitudes {
-        lappend pairs [list $code $value]
+    foreach code [lsort -integer [dict keys $amplitudes]] {
+        lappend pairs [list $code [dict get $amplitudes $code]]
     }
-    return [worst $pairs]
+    return $pairs
+}
+
+# Measure each code and judge the line
+proc inl::run {path codesPath frequency {periods 4}} {
+    return [worst [pairs $path $codesPath $frequency $periods]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

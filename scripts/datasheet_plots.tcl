@@ -1,0 +1,176 @@
+# Plots of the datasheet
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib plot.tcl]
+source [file join $here inl.tcl]
+source [file join $here wakeup.tcl]
+
+namespace eval datasheet {
+    variable colours {tt #0050ff ss #00a000 ff #c07000}
+    variable carrier 0.9e9
+}
+
+# Read signoff's values.csv into a list of dicts with row, corner, temp, value and netlist
+proc datasheet::values {path} {
+    if {![file readable $path]} {
+        error "$path: no such values file"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set records {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: cannot read '$line'"
+        }
+        lassign $fields row where value unit netlist
+        if {![regexp {^(\w+)(?: temp=(-?[0-9.]+))?} $where -> corner temp]} {
+            error "$path: cannot read the conditions '$where'"
+        }
+        if {![string is double -strict $value]} {
+            error "$path: value '$value' of $row is not a number"
+        }
+        lappend records [dict create row $row corner $corner temp $temp value $value netlist $netlist]
+    }
+    return $records
+}
+
+# Return temperature and value pairs of one row at one corner, in temperature order
+proc datasheet::over_temperature {records row corner} {
+    set pairs {}
+    foreach record $records {
+        if {[dict get $record row] eq $row && [dict get $record corner] eq $corner && [dict get $record temp] ne ""} {
+            lappend pairs [list [dict get $record temp] [dict get $record value]]
+        }
+    }
+    set points {}
+    foreach pair [lsort -real -index 0 $pairs] {
+        lappend points {*}$pair
+    }
+    return $points
+}
+
+# Return the run folder of a bench at a corner, or "" if it did not run
+proc datasheet::folder {run bench corner} {
+    foreach candidate [list [file join $run spec $bench $corner] [file join $run spec $bench ${corner}_temp_-40]] {
+        if {[file isdirectory $candidate]} {
+            return $candidate
+        }
+    }
+    return ""
+}
+
+# Plot the output power over temperature at each corner
+proc datasheet::pout {records png} {
+    variable colours
+    set series {}
+    foreach corner {tt ss ff} {
+        set points [over_temperature $records pout_full $corner]
+        if {[llength $points]} {
+            lappend series [dict create name $corner colour [dict get $colours $corner] points $points]
+        }
+    }
+    if {![llength $series]} {
+        error "no pout_full values"
+    }
+    plot::chart $png "Full-code output power into 50 ohm" "Temperature (C)" "Output power (dBm)" $series {{8 "8 dBm minimum"}}
+}
+
+# Plot the residual of each code from the best-fit line
+proc datasheet::inl {run codes png} {
+    variable colours
+    variable carrier
+    set series {}
+    foreach corner {tt ss ff} {
+        set folder [folder $run inl $corner]
+        if {$folder eq ""} {
+            continue
+        }
+        set pairs [inl::pairs [file join $folder inl.txt] $codes $carrier]
+        lassign [inl::line $pairs] slope offset
+        set points {}
+        foreach pair $pairs {
+            lassign $pair code value
+            lappend points $code [expr {($value - $offset - $slope * $code) / $slope}]
+        }
+        lappend series [dict create name $corner colour [dict get $colours $corner] points $points]
+    }
+    if {![llength $series]} {
+        error "no linearity runs in $run"
+    }
+    plot::chart $png "Amplitude INL against the best-fit line" "Code" "Residual (LSB)" $series {{2 "+2 LSB"} {-2 "-2 LSB"}}
+}
+
+# Plot the spectrum around the carrier in 10 MHz bins over the coherent window
+proc datasheet::spurs {run corner png} {
+    variable carrier
+    set series {}
+    foreach bench {ripple18 ripple33} name {"50 mV on VDD18" "50 mV on VDD33"} colour {#0050ff #c07000} {
+        set folder [folder $run $bench $corner]
+        if {$folder eq ""} {
+            continue
+        }
+        set columns [waves::read [file join $folder $bench.txt]]
+        set times [waves::column $columns time]
+        set output [waves::column $columns v(rfout)]
+        set stop 155e-9
+        set reference [inl::amplitude $times $output $carrier [expr {$carrier * 100e-9}] $stop]
+        set points {}
+        for {set bin -5} {$bin <= 5} {incr bin} {
+            set frequency [expr {$carrier + $bin * 10e6}]
+            set amplitude [inl::amplitude $times $output $frequency [expr {$frequency * 100e-9}] $stop]
+            lappend points [expr {$bin * 10}] [expr {20 * log10(max($amplitude, 1e-12) / $reference)}]
+        }
+        lappend series [dict create name $name colour $colour points $points line 0]
+    }
+    if {![llength $series]} {
+        error "no ripple runs at $corner in $run"
+    }
+    plot::chart $png "Output spectrum with 10 MHz supply ripple, code 64, $corner" "Offset from 0.9 GHz (MHz)" "Level (dBc)" $series {{-45 "-45 dBc maximum"}}
+}
+
+# Plot the output envelope after power-down release
+proc datasheet::wakeup {run png} {
+    variable colours
+    variable carrier
+    set series {}
+    foreach corner {tt ss ff} {
+        set folder [folder $run wakeup $corner]
+        if {$folder eq ""} {
+            continue
+        }
+        set columns [waves::read [file join $folder wakeup.txt]]
+        set times [waves::column $columns time]
+        set output [waves::column $columns v(rfout)]
+        set period [expr {1.0 / $carrier}]
+        set points {}
+        for {set stop [expr {[lindex $times 0] + 4 * $period}]} {$stop <= [lindex $times end]} {set stop [expr {$stop + 4 * $period}]} {
+            lappend points [expr {$stop * 1e9}] [inl::amplitude $times $output $carrier 4 $stop]
+        }
+        lappend series [dict create name $corner colour [dict get $colours $corner] points $points markers 0]
+    }
+    if {![llength $series]} {
+        error "no wake-up runs in $run"
+    }
+    plot::chart $png "Output amplitude after power-down release" "Time (ns)" "Carrier amplitude at 50 ohm (V)" $series
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv run output
+    if {$run eq "" || $output eq ""} {
+        puts stderr "usage: tclsh scripts/datasheet_plots.tcl SIGNOFF_RUN_FOLDER OUTPUT_FOLDER"
+        exit 2
+    }
+    file mkdir $output
+    set root [file dirname $here]
+    puts "reading [file join $run spec values.csv]"
+    set records [datasheet::values [file join $run spec values.csv]]
+    puts "writing [datasheet::pout $records [file join $output pout.png]]"
+    puts "writing [datasheet::inl $run [file join $root benches vectors inl.codes] [file join $output inl.png]]"
+    puts "writing [datasheet::spurs $run tt [file join $output spurs.png]]"
+    puts "writing [datasheet::wakeup $run [file join $output wakeup.png]]"
+}
