@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dubhe_polar.toml
 CONFIGS := signoff/dubhe_polar.toml signoff/dpa_array.toml
 
-.PHONY: all netlists array layout layout-picture logic test check typical rowf-delay clean
+.PHONY: all netlists array layout layout-picture logic flow test check typical rowf-delay clean
 
 all: netlists array layout logic
 
@@ -52,6 +52,12 @@ logic:
 	@mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -c scripts/synth_ctrl.tcl
 	iverilog -g2012 -o build/logic/dubhe_ctrl.vvp rtl/dubhe_ctrl.sv
+
+# Stock OpenROAD flow of dubhe_ctrl at the slow and fast corners
+flow:
+	rm -rf build/flow && mkdir -p build/flow
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow finish \
+	  > build/flow/flow.log 2>&1 || { tail -20 build/flow/flow.log; exit 1; }
 
 # Unit tests of the measurement scripts
 test:
