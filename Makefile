@@ -60,7 +60,7 @@ flow:
 	  > build/flow/flow.log 2>&1 || { tail -20 build/flow/flow.log; exit 1; }
 
 # Unit tests of the measurement scripts
-test:
+test: logic
 	tclsh tests/unit/all.tcl
 
 # Main job at the typical corner

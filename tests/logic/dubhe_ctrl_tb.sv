@@ -5,6 +5,10 @@ module dubhe_ctrl_tb;
 
     localparam real HALF_PERIOD = 4.444;
 
+    // Delay allowed from the rise of pd to cleared outputs. The gate-level run
+    // sets it, because the reset there passes two flops of the cell models.
+    parameter real PD_SETTLE_NS = 0.0;
+
     logic       clk = 1'b0;
     logic       pd = 1'b1;
     logic [6:0] code = '0;
@@ -23,6 +27,7 @@ module dubhe_ctrl_tb;
     logic [3:0] expect_rowf = '0, expect_rows = '0, expect_coln = '0;
     logic [2:0] expect_lsb = '0;
     int         sampled_level = 0;
+    realtime    pd_rise = -1.0e6;
 
     dubhe_ctrl dut (.*);
 
@@ -60,6 +65,7 @@ module dubhe_ctrl_tb;
 
     // Clear the reference on power-down
     always @(posedge pd) begin
+        pd_rise = $realtime;
         edges = 0;
         expect_ready = 1'b0;
         expect_rowf = '0;
@@ -82,6 +88,10 @@ module dubhe_ctrl_tb;
     task automatic check_all(input logic clock_phase);
         logic expect_fast;
         logic expect_gclk;
+
+        // Wait out the reset delay after pd rises
+        if (pd && $realtime - pd_rise < PD_SETTLE_NS)
+            #(PD_SETTLE_NS - ($realtime - pd_rise));
         expect_fast = !pd && edges < settle_clocks(settle) / 2;
         expect_gclk = !pd && edges > 0 && clock_phase;
         check("rowf", rowf, expect_rowf);
