@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dubhe_polar.toml
 CONFIGS := signoff/dubhe_polar.toml signoff/dpa_array.toml
 
-.PHONY: all netlists array layout layout-picture logic flow test check typical rowf-delay clean
+.PHONY: all netlists array layout layout-picture logic flow flow-picture test check typical rowf-delay clean
 
 all: netlists array layout logic
 
@@ -58,6 +58,13 @@ flow:
 	rm -rf build/flow && mkdir -p build/flow
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow finish \
 	  > build/flow/flow.log 2>&1 || { tail -20 build/flow/flow.log; exit 1; }
+
+# Picture of the routed logic for the docs, from the flow's GDS
+FLOW_GDS := build/flow/results/sky130hd/dubhe_ctrl/base/6_final.gds
+
+flow-picture:
+	test -f $(FLOW_GDS) || $(MAKE) flow
+	$(PYTHON_EXE) flow/plot_block.py $(FLOW_GDS) doc/dubhe_ctrl_flow.png
 
 # Unit tests of the measurement scripts
 test: logic

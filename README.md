@@ -68,17 +68,21 @@ The wake-up rows, from the same run, are met at every corner: 570 to 571 ns from
 
 That run took about 95 minutes on 8 cores (93 minutes of specification rows and 75 s of planted faults), above the 60 minutes that the plan allows, so the benches must be shortened before more are added. It ended in SIGNOFF FAIL on two items that the next commit lists or retargets: the enable sweep at ss (0.923) and the planted slave-clock fault, which was aimed at the row that now fails at ss and now aims at the same sweep at tt alone.
 
-The mismatch, model and OpenROAD flow rows are not built yet and are listed in signoff/pending, as are the layout and the extracted rows.
+The mismatch and model rows are not built yet and are listed in signoff/pending, as are the layout and the extracted rows.
+
+The OpenROAD flow rows and the gate-level logic runs came later and are not in the table above. The run `signoff sim signoff/dubhe_polar.toml flow --corner tt` on commit aea625a routed dubhe_ctrl with no violation, a worst setup slack of 0.269 ns (slow corner) and a worst hold slack of 0.104 ns (fast corner). The logic bench on commit d5f8dcd gave 0 failures and 0 unknown outputs on both the RTL and the gate netlist. The note "OpenROAD flow and gate-level runs of dubhe_ctrl" in doc/notes describes both.
 
 Each whole-circuit run prints the CPU seconds per simulated nanosecond of its own log. With eight runs sharing eight cores, the function bench took 2.3 s/ns (reltol 1e-2), pout 3.2 s/ns with the gate-level logic (reltol 5e-3), and the ripple and INL benches 4.4 to 4.5 s/ns (reltol 2e-3).
 
 ## Running
 
-You need the tools of this machine: ngspice, xschem, Yosys, Icarus Verilog, Tcl and the `signoff` command, which the project needs as its sign-off tool, with SKY130 at `$PDK_ROOT`.
+You need the tools of this machine: ngspice, xschem, Yosys, Icarus Verilog, OpenROAD, KLayout, Tcl and the `signoff` command, which the project needs as its sign-off tool, with SKY130 at `$PDK_ROOT` and the OpenROAD flow scripts at `$FLOW_HOME`.
 
 | Command | What it does |
 |---|---|
 | `make typical` | builds the netlists and the logic, then runs the main job, the function bench, at tt |
+| `make flow` | runs the stock OpenROAD flow on dubhe_ctrl in build/flow |
+| `make flow-picture` | writes doc/dubhe_ctrl_flow.png from the flow's GDS |
 | `make check` | builds everything, runs the unit tests and then `signoff run signoff/dubhe_polar.toml` |
 
 The test command of the project is `make check`, and CI (`.ci/run`) runs it. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
