@@ -56,7 +56,7 @@ The run `signoff sim signoff/dubhe_polar.toml flow --corner tt` on commit aea625
 | slow | 0.269 ns | 0.262 ns |
 | fast | 2.193 ns | 0.104 ns |
 
-All violation counts were 0. The worst setup path runs from the READY flop to its port against the falling edge, and the worst hold check is a removal check at the fast corner. The same slacks were read again from 6_final.odb, its SDC and its SPEF in a separate OpenROAD session. Three runs (one with eight threads and two with two) left the same databases, with equal hashes in the flow's step table.
+All violation counts were 0. The worst setup path runs from the READY flop to its port against the falling edge, and the worst hold check is a removal check at the fast corner. The same slacks were read again from 6_final.odb, its SDC and its SPEF in a separate OpenROAD session. Four runs (one with eight threads and three with two, one of these with an empty HOME) left the same databases, with equal hashes in the flow's step table.
 
 The flow took 112 s of wall time and 105 s of CPU time in its steps. The whole `signoff sim` command took 113 s of wall time and 134 s of CPU time (user and system). The steps' own times add to about 70 s, and the rest is the start-up of make and of each step.
 
