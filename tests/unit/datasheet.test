@@ -32,4 +32,10 @@ test datasheet-6 {a range that is no number fails} -body {
     plot::ticks low 3
 } -returnCodes error -match glob -result {*not numeric}
 
+test datasheet-7 {the table gives each row its values by corner and temperature} -body {
+    set path [file join $cases values_pout.csv]
+    set lines [split [datasheet::table [datasheet::values $path] [datasheet::units $path]] \n]
+    lrange $lines 2 end
+} -result {{| pout_full (dBm) | schematic | 8.07 / 8.33 / 8.31 | 6.4 |  |} {| pdc_full (mW) | schematic | 45.1 |  |  |}}
+
 cleanupTests
