@@ -5,7 +5,10 @@ dubhe-polar model tables, staircase of the 128 codes on the output stage and bal
 .include lib/balun.spice
 .include ../spice/dpa_half.spice
 .param fcarrier=0.9e9 carrier_dbm=0
-.param code_periods=2 fast_end=45n enable_phase=0.19n
+
+* Each code holds three carrier periods. A code change dips VDRV by about 3 mV for one to two
+* periods, so with two periods a code the table read low after each thermometer step.
+.param code_periods=3 fast_end=45n enable_phase=0.19n
 .param hold={code_periods/fcarrier}
 .param start={fast_end+5n+enable_phase}
 .param edge=100p

@@ -28,10 +28,13 @@ proc model_tables::deck {path header netlist} {
     return [join $text \n]
 }
 
-# Run ngspice on a deck in a folder and return its log text
+# Run ngspice in the folder of a deck, where its records are written, and return its log text
 proc model_tables::run_spice {deck log} {
     puts "running [file tail $deck]"
+    set old [pwd]
+    cd [file dirname $deck]
     set failed [catch {exec ngspice -b $deck 2>@1} text]
+    cd $old
     set handle [open $log w]
     puts $handle $text
     close $handle
@@ -101,28 +104,32 @@ proc model_tables::phasors {times values frequency windows} {
     return $table
 }
 
-# Return the mean of a waveform in each window
-proc model_tables::means {times values frequency windows} {
+# Return the mean of a waveform over one period in each window, or over the period shift earlier
+proc model_tables::means {times values frequency windows {shift 0}} {
     set period [expr {1.0 / $frequency}]
     set means {}
+    set first 0
+    set count [llength $times]
     foreach window $windows {
         lassign $window code stop
+        set stop [expr {$stop - $shift * $period}]
+        set start [expr {$stop - $period}]
+        while {$first + 1 < $count && [lindex $times [expr {$first + 1}]] <= $start} {
+            incr first
+        }
         set sum 0.0
         set span 0.0
-        set previousTime [lindex $times 0]
-        set previousValue [lindex $values 0]
-        foreach time $times value $values {
-            if {$time > $stop} {
-                break
+        set index $first
+        while {$index + 1 < $count && [lindex $times $index] < $stop} {
+            set from [expr {max([lindex $times $index], $start)}]
+            set to [expr {min([lindex $times [expr {$index + 1}]], $stop)}]
+            if {$to > $from} {
+                set sum [expr {$sum + ([lindex $values $index] + [lindex $values [expr {$index + 1}]]) / 2 * ($to - $from)}]
+                set span [expr {$span + $to - $from}]
             }
-            if {$previousTime >= $stop - $period} {
-                set sum [expr {$sum + ($value + $previousValue) / 2 * ($time - $previousTime)}]
-                set span [expr {$span + $time - $previousTime}]
-            }
-            set previousTime $time
-            set previousValue $value
+            incr index
         }
-        if {$span <= 0} {
+        if {$span < 0.99 * $period} {
             error "no samples cover code $code"
         }
         lappend means [expr {$sum / $span}]
@@ -162,12 +169,19 @@ proc model_tables::from_record {path} {
         lappend unwrapped [list $code $amplitude $phase]
     }
 
-    # bias nodes across the windows
+    # bias nodes: span across the windows, and the largest change from the period before
     set settling [dict create]
     foreach node {vdrv vcas} {
-        set means [means $times [waves::column $columns v($node)] $frequency $windows]
+        set values [waves::column $columns v($node)]
+        set means [means $times $values $frequency $windows]
+        set before [means $times $values $frequency $windows 1]
         set sorted [lsort -real $means]
         dict set settling ${node}_span_mv [expr {([lindex $sorted end] - [lindex $sorted 0]) * 1e3}]
+        set step 0.0
+        foreach now $means then $before {
+            set step [expr {max($step, abs($now - $then))}]
+        }
+        dict set settling ${node}_step_mv [expr {$step * 1e3}]
     }
     return [dict create table $unwrapped settling $settling]
 }

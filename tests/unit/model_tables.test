@@ -104,7 +104,23 @@ test record-2 {flat bias nodes give no span} -body {
         dict set result settling $name [format %.3f $value]
     }
     dict get $result settling
-} -result {vdrv_span_mv 0.000 vcas_span_mv 0.000}
+} -result {vdrv_span_mv 0.000 vdrv_step_mv 0.000 vcas_span_mv 0.000 vcas_step_mv 0.000}
+
+test means-1 {a ramp of 1 V a nanosecond averages to its middle over the last period and the one before} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        lappend times [expr {$index * 10e-12}]
+        lappend values [expr {$index * 0.01}]
+    }
+    set windows [list [list 5 5e-9]]
+    list [format %.4f [lindex [model_tables::means $times $values $frequency $windows] 0]] \
+        [format %.4f [lindex [model_tables::means $times $values $frequency $windows 1] 0]]
+} -result [list [format %.4f [expr {5 - 0.5e9 * $period}]] [format %.4f [expr {5 - 1.5e9 * $period}]]]
+
+test means-2 {a window before the record fails} -body {
+    model_tables::means {0 1e-9 2e-9} {0 0 0} $frequency {{0 1e-9}}
+} -returnCodes error -result {no samples cover code 0}
 
 test record-3 {a garbled record fails} -body {
     model_tables::from_record $cases/staircase_garbled.txt
