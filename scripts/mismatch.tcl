@@ -1,15 +1,40 @@
 # Mismatch of the cell currents
 
 source [file join [file dirname [info script]] inl.tcl]
+source [file join [file dirname [info script]] model_tables.tcl]
 
 namespace eval mismatch {
-    # cell name and weight, in the order of a half
-    variable cells {}
-    for {set index 0} {$index < 15} {incr index} {
-        lappend cells [list t$index 8]
-    }
-    lappend cells {b2 4} {b1 2} {b0 1}
+    variable root [file normalize [file join [file dirname [info script]] ..]]
     variable halves {p n}
+}
+
+# Return the cells of a half as {name units}, thermometer cells t0 to t14 and binary cells b2 to b0
+# The weights are read from the netlist of the half, so that the run draws the cells as built.
+proc mismatch::half_cells {path} {
+    if {![file readable $path]} {
+        error "$path: no such netlist"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set cells {}
+    foreach {line kind index units} [regexp -all -inline -line {^xcell(l?)(\d+)\s.*\sdpa_cell\s+units=(\d+)\s*$} $text] {
+        lappend cells [list [expr {$kind eq "l" ? "b" : "t"}]$index $units]
+    }
+    set names [lmap cell $cells {lindex $cell 0}]
+    set expected {}
+    for {set index 0} {$index < 15} {incr index} {
+        lappend expected t$index
+    }
+    lappend expected b2 b1 b0
+    if {$names ne $expected} {
+        error "$path: cells [join $names] where t0 to t14 and b2 to b0 were expected"
+    }
+    return $cells
+}
+
+namespace eval mismatch {
+    variable cells [half_cells [file join $root spice dpa_half.spice]]
 }
 
 # Return the ngspice deck of one sample
@@ -104,6 +129,60 @@ proc mismatch::linearity {currents} {
     return [inl::worst $pairs]
 }
 
+# Write the cell currents as the model's cell table: half, cell and amperes
+proc mismatch::write_cells {path currents} {
+    variable cells
+    variable halves
+    set handle [open $path w]
+    puts $handle "# dubhe-polar cell currents of one mismatch sample"
+    foreach half $halves {
+        foreach cell $cells {
+            set name [lindex $cell 0]
+            puts $handle [format "%s %s %.6e" $half $name [dict get $currents ${half}_$name]]
+        }
+    }
+    close $handle
+}
+
+# Run the model on a cell table and return its output amplitude and phase for every code
+# The phase is zero, because the tables of the model bench are not made in this run.
+proc mismatch::model_table {folder cellTable} {
+    variable root
+    set image [file join $folder model_tb.vvp]
+    if {[catch {exec iverilog -g2012 -Wall -o $image -Pmodel_tb.CELL_TABLE="$cellTable" \
+            [file join $root rtl dubhe_polar_model.sv] [file join $root benches model_tb.sv] 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    set stimulus [file join $folder model_codes.stimulus]
+    set response [file join $folder model_codes.response]
+    set handle [open $stimulus w]
+    for {set code 0} {$code < 128} {incr code} {
+        puts $handle "$code 0"
+    }
+    close $handle
+    file delete $response
+    if {[catch {exec vvp -n $image +stimulus=$stimulus +response=$response 2>@1} message]} {
+        error "the model failed: $message"
+    }
+    set handle [open $response]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] != 128} {
+        error "the model answered [llength $lines] of 128 codes"
+    }
+    set table {}
+    set code 0
+    foreach line $lines {
+        lassign [regexp -all -inline {\S+} $line] voltage amplitude phase
+        if {![string is double -strict $amplitude] || ![string is double -strict $phase]} {
+            error "$response: unreadable line '$line'"
+        }
+        lappend table [list $code $amplitude $phase]
+        incr code
+    }
+    return $table
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($name)]} {
@@ -129,10 +208,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
 
-    # Compose the codes and print the figures
+    # Compose the codes in the model and print the figures
     if {[catch {
         set currents [mismatch::currents $text]
-        set result [mismatch::linearity $currents]
+        set cellTable [file join $folder model_cells.txt]
+        mismatch::write_cells $cellTable $currents
+        puts "running the model on [file tail $cellTable]"
+        set figures [model_tables::figures [mismatch::model_table $folder $cellTable]]
+        set check [mismatch::linearity $currents]
+        if {abs([dict get $figures inl_lsb] - [dict get $check inl_lsb]) > 1e-3} {
+            error "the model reads [dict get $figures inl_lsb] LSB where the cell currents give [dict get $check inl_lsb] LSB"
+        }
     } message]} {
         puts stderr "error: $message (see [file join $folder mismatch.log])"
         exit 1
@@ -141,6 +227,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts [format "i_%s_ua = %.4f" $cell [expr {$current * 1e6}]]
     }
     puts [format "fullscale_ma = %.5f" [expr {[mismatch::amplitude $currents 127] * 1e3}]]
-    puts [format "inl_lsb = %.4f" [dict get $result inl_lsb]]
-    puts "worst_code = [dict get $result worst_code]"
+    puts [format "inl_lsb = %.4f" [dict get $figures inl_lsb]]
+    puts [format "dnl_lsb = %.4f" [dict get $figures dnl_lsb]]
+    puts "worst_code = [dict get $check worst_code]"
 }

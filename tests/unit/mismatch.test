@@ -59,4 +59,38 @@ test linearity-3 {the same error in the last thermometer cell reads 0.40 LSB at 
     list [format %.2f [dict get $result inl_lsb]] [dict get $result worst_code]
 } -result {0.40 120}
 
+set cases [file join $root tests cases]
+set work [file join [temporaryDirectory] mismatch_test]
+file mkdir $work
+
+test cells-1 {the weights are read from the netlist of the half} -body {
+    list [lindex [mismatch::half_cells [file join $root spice dpa_half.spice]] 0] \
+        [lindex [mismatch::half_cells $cases/half_weak_cell.spice] 5] [lindex [mismatch::half_cells $cases/half_weak_cell.spice] end]
+} -result {{t0 8} {t5 7} {b0 1}}
+
+test cells-2 {a half without binary cell 1 fails} -body {
+    mismatch::half_cells $cases/half_missing_cell.spice
+} -returnCodes error -match glob -result {*cells t0 * b2 b0 where t0 to t14 and b2 to b0 were expected}
+
+puts "mismatch tests: running the model on cell tables"
+
+test model-1 {the model composes ideal currents with no INL or DNL, as the cell currents do} -body {
+    mismatch::write_cells $work/cells.txt [mismatch::currents [ideal_log]]
+    set figures [model_tables::figures [mismatch::model_table $work $work/cells.txt]]
+    list [format %.4f [dict get $figures inl_lsb]] [format %.4f [dict get $figures dnl_lsb]]
+} -result {0.0000 0.0000}
+
+test model-2 {the model reads the INL of a strong cell as the cell currents give it} -body {
+    set currents [mismatch::currents [ideal_log {n_t14 9e-4}]]
+    mismatch::write_cells $work/cells.txt $currents
+    set figures [model_tables::figures [mismatch::model_table $work $work/cells.txt]]
+    list [format %.4f [dict get $figures inl_lsb]] [format %.4f [dict get [mismatch::linearity $currents] inl_lsb]]
+} -result {0.3978 0.3978}
+
+test model-3 {a 7-unit thermometer cell in one half reads half an LSB of DNL} -body {
+    mismatch::write_cells $work/cells.txt [mismatch::currents [ideal_log {p_t5 7e-4}]]
+    format %.2f [dict get [model_tables::figures [mismatch::model_table $work $work/cells.txt]] dnl_lsb]
+} -result 0.50
+
+file delete -force $work
 cleanupTests

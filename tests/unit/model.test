@@ -78,4 +78,5 @@ test model-9 {the static path takes its phase from the code table} -body {
     lmap line $lines {format %.4f [lindex $line 2]}
 } -result [list [format %.4f [expr {0.1 + $balun_phase}]] [format %.4f $balun_phase]]
 
+file delete -force $work
 cleanupTests
