@@ -199,7 +199,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts -nonewline $handle [string map [list "{rail_load}" $rail] [mismatch::deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]]
     close $handle
     puts "running $deck"
-    set failed [catch {exec ngspice -b $deck 2>&1} text]
+    set failed [catch {exec ngspice -b $deck 2>@1} text]
     set handle [open [file join $folder mismatch.log] w]
     puts $handle $text
     close $handle
