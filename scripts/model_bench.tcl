@@ -1,6 +1,7 @@
-# Model bench: tables and agreement at full code
+# Model bench: tables, agreement at full code, and 64-QAM through the model
 
 source [file join [file dirname [info script]] model_tables.tcl]
+source [file join [file dirname [info script]] qam.tcl]
 
 namespace eval model_bench {
     variable root $model_tables::root
@@ -55,7 +56,7 @@ proc model_bench::full_code_dbm {image folder} {
     set points 64
     set stimulus {}
     for {set index 0} {$index < $points} {incr index} {
-        lappend stimulus [list 127 [expr {2 * 3.14159265358979 * $index / $points}]]
+        lappend stimulus [list 127 [expr {2 * $qam::pi * $index / $points}]]
     }
     set sum 0.0
     foreach line [simulate $image $folder full_code $stimulus] {
@@ -66,6 +67,26 @@ proc model_bench::full_code_dbm {image folder} {
         error "the model gives no output at full code"
     }
     return [expr {10 * log10($power * 1e3)}]
+}
+
+# Return the EVM in dB of 64-QAM through the model
+# 7.5 MSym/s at 15 samples a symbol is the code clock of 112.5 MS/s. The phase path is ideal
+# and aligned, and the amplitude is quantised to the code without predistortion.
+proc model_bench::evm_db {image folder} {
+    set samples 15
+    set symbols [qam::symbols 1 2000]
+    set taps [qam::rrc [expr {1 / 3.0}] $samples 32]
+    lassign [qam::shape $symbols $taps $samples] real imag
+    lassign [qam::polar $real $imag] amplitudes phases
+    set stimulus [lmap code [qam::codes $amplitudes] phase $phases {list $code $phase}]
+    set outReal {}
+    set outImag {}
+    foreach line [simulate $image $folder qam $stimulus] {
+        lassign $line voltage amplitude phase
+        lappend outReal [expr {$amplitude * cos($phase)}]
+        lappend outImag [expr {$amplitude * sin($phase)}]
+    }
+    return [expr {20 * log10([qam::measure $symbols $outReal $outImag $taps $samples 64])}]
 }
 
 # Run the settled full-code transistor run and return its figures
@@ -120,6 +141,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts [format "steady_%s = %.4f" $name $value]
         }
         puts [format "agree_db = %.4f" [expr {abs($modelDbm - [dict get $steady pout_dbm])}]]
+
+        # Run 64-QAM through the model
+        puts "running 64-QAM through the model"
+        puts [format "evm_db = %.3f" [model_bench::evm_db $image $folder]]
     } message]} {
         puts stderr "error: $message"
         exit 1

@@ -23,6 +23,31 @@ test simulate-2 {a code out of range fails} -body {
     model_bench::simulate $image $work wrong {{128 0}}
 } -returnCodes error -match glob -result {the model failed:*unreadable line*}
 
+# Return the EVM in dB of 64-QAM with the amplitude quantised to the code and nothing else
+proc quantised_evm_db {} {
+    set symbols [qam::symbols 1 2000]
+    set taps [qam::rrc [expr {1 / 3.0}] 15 32]
+    lassign [qam::shape $symbols $taps 15] real imag
+    lassign [qam::polar $real $imag] amplitudes phases
+    set outReal {}
+    set outImag {}
+    foreach code [qam::codes $amplitudes] phase $phases {
+        lappend outReal [expr {$code * cos($phase)}]
+        lappend outImag [expr {$code * sin($phase)}]
+    }
+    return [expr {20 * log10([qam::measure $symbols $outReal $outImag $taps 15 64])}]
+}
+
+test evm-1 {a linear table with no phase reads the EVM of the 7-bit quantisation alone} -body {
+    file mkdir $work/linear
+    set linear [model_bench::compile $work/linear $cases/model_table_linear.txt]
+    expr {abs([model_bench::evm_db $linear $work/linear] - [quantised_evm_db]) < 0.05}
+} -result 1
+
+test evm-2 {a phase step of 0.1 rad at code 64 reads at least 20 dB worse than the quantisation} -body {
+    expr {[model_bench::evm_db $image $work] > [quantised_evm_db] + 20}
+} -result 1
+
 test steady-1 {the figures of the transistor run are read from its log} -body {
     set handle [open $cases/model_steady_ok.log]
     set figures [model_bench::steady_figures [read $handle]]
