@@ -51,6 +51,8 @@ The 64-QAM signal is 2000 symbols from a fixed-seed generator at 7.5 MSym/s, sha
 
 The mismatch bench writes the 36 DC cell currents of each sample as a cell table, runs the model on it for all 128 codes and takes inl_lsb (row inl_mismatch) and dnl_lsb (row weight_dnl) from the model's output. It also composes the INL from the currents directly and fails if the two differ by more than 0.001 LSB. The weights of the cells are read from the netlist of dpa_half, so that the bench draws the cells as they are built.
 
+Over the 30 fixed-seed samples at tt the model reads an INL of 0.074 to 0.279 LSB (row inl_mismatch, at most 2 LSB), and the nominal currents read a DNL of 0.0000 LSB (row weight_dnl, at most 0.1 LSB). The sigma over mean of the full-scale current stays 0.037 (row fullscale_spread, pending). These are from `signoff sim signoff/dubhe_polar.toml mismatch --corner tt -j 2` on commit c03e26a, which took 1117 CPU seconds for the 31 runs.
+
 ## Results
 
 Every figure below is from `signoff sim signoff/dubhe_polar.toml model --corner C` on the schematic netlists of commit 1a7bae1, two runs sharing a loaded machine.
