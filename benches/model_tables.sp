@@ -34,6 +34,8 @@ xbias vdd33 vdd18 0 pd fast vcas pdh fasth fasthb dpa_bias
 xsupply vdd33 0 pdh fasth fasthb vcas vdrv vdrvp dpa_supply
 rvcasp vcas vcasp 2
 rvcasn vcas vcasn 2
+.include lib/vdrv_preload.spice
+xpreload vdrv vdrv_preload
 rvdrvp vdrv vdrvp 0.5
 rvdrvn vdrv vdrvn 0.5
 cvcas vcas 0 50f

@@ -59,14 +59,9 @@ rpd pdsrc pd 50
 vfast fastsrc 0 pwl(0 {vdd} {fast_end} {vdd} {fast_end+100p} 0)
 rfast fastsrc fast 50
 
-* The operating point is taken with the carriers at zero, where the pre-drivers and the cell
-* logic draw almost nothing from VDRV, and the follower gate then has to rise by about 70 mV
-* when the carriers start, which the loop takes microseconds to do. A bench current of the
-* rail's average load under the carriers (3.8 mA at -40 C to 4.7 mA at 85 C, from pout at tt)
-* holds the gate at its loaded level in the operating point, and ramps out over the first
-* carrier period as the carriers take over.
-.param vdrv_load_ma={carrier_peak > 0 ? 4.22 : 0}
-bpreload xcore.vdrv 0 i={1e-3*vdrv_load_ma*(1 + 1.68e-3*(temper - 27))*max(0, 1 - time*fcarrier)}
+* rail load in the operating point
+.include vdrv_preload.spice
+xpreload xcore.vdrv vdrv_preload
 
 xcore vdd18 vdd33 vss lop lon pd rowf0 rowf1 rowf2 rowf3 rows0 rows1 rows2 rows3
 + coln0 coln1 coln2 coln3 lsb0 lsb1 lsb2 gclk fast outp outn dubhe_polar_core
