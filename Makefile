@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dubhe_polar.toml
 CONFIGS := signoff/dubhe_polar.toml signoff/dpa_array.toml
 
-.PHONY: all netlists array layout layout-picture logic flow flow-picture test check typical rowf-delay clean
+.PHONY: all netlists array layout layout-picture logic flow flow-picture plots test check typical rowf-delay clean
 
 all: netlists array layout logic
 
@@ -47,6 +47,10 @@ layout-picture: layout
 	signoff extract signoff/dpa_array.toml
 	$(PYTHON_EXE) layout/plot_layout.py build/extracted/dpa_array.gds dpa_array doc/dpa_array.png
 	$(PYTHON_EXE) layout/plot_layout.py build/extracted/dpa_array.gds dpa_array doc/dpa_array_row.png -40 150 60 200
+
+# Plots and results table of the datasheet, from the last whole sign-off run
+plots:
+	tclsh scripts/datasheet_plots.tcl build/signoff/dubhe_polar doc/plots
 
 logic:
 	@mkdir -p build/logic
