@@ -9,9 +9,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dubhe_polar.toml
 CONFIGS := signoff/dubhe_polar.toml signoff/dpa_array.toml
 
-.PHONY: all netlists array layout layout-picture logic flow flow-picture plots test check typical rowf-delay clean
+.PHONY: all netlists array layout extracted layout-picture logic flow flow-picture plots test check typical rowf-delay clean
 
-all: netlists array layout logic
+all: netlists array layout extracted logic
 
 netlists: $(NETLISTS)
 
@@ -42,9 +42,17 @@ build/layout/dpa_array.mag: layout/dpa_array.tcl
 	@if grep -i '^error' build/layout/magic.log; then rm -f $@; exit 1; fi
 	@grep -q '<< end >>' $@ || { echo "Magic wrote no $@"; exit 1; }
 
+# Extracted array with its parallel units merged, which signoff/dpa_array.toml signs off
+# signoff extract writes build/extracted/dpa_array.spice with every unit as its own device.
+extracted: build/array/dpa_array_merged.spice
+
+build/array/dpa_array_merged.spice: build/layout/dpa_array.mag build/array/dpa_array.spice scripts/merge_units.tcl
+	signoff extract -D merged= signoff/dpa_array.toml
+	tclsh scripts/merge_units.tcl build/extracted/dpa_array.spice $@
+
 # Pictures of the drawn array for the docs, from the GDS that signoff writes
 layout-picture: layout
-	signoff extract signoff/dpa_array.toml
+	signoff extract -D merged= signoff/dpa_array.toml
 	$(PYTHON_EXE) layout/plot_layout.py build/extracted/dpa_array.gds dpa_array doc/dpa_array.png
 	$(PYTHON_EXE) layout/plot_layout.py build/extracted/dpa_array.gds dpa_array doc/dpa_array_row.png -40 150 60 200
 
