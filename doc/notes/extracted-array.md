@@ -4,7 +4,7 @@ signoff/dpa_array.toml signs the drawn array off on its own extraction with the 
 
 ## What fails
 
-On the merged extraction the array bench (`signoff sim signoff/dpa_array.toml array --corner tt`) gave no output at any code, and its script stopped with "the amplitude does not rise with the code". The run took 1193 CPU seconds against 662 s on the schematic (`--schematic`, 0.37 LSB), in a clone of commit 35b6caa with the same array. A whole-circuit pout run at tt with the extracted array in place of the two halves read -40.1 dBm, with the drains at VDD33 and the gate of P cell 0 between -0.08 and 0.05 V.
+On the merged extraction the array bench (`signoff sim signoff/dpa_array.toml array --corner tt`) gave no output at any code, and its script stopped with "the amplitude does not rise with the code". The run took 1193 CPU seconds against 662 s on the schematic (`--schematic`, 0.37 LSB), in a copy of the project with the array and the configuration of commit 35b6caa. A whole-circuit pout run at tt with the extracted array in place of the two halves read -40.1 dBm, with the drains at VDD33 and the gate of P cell 0 between -0.08 and 0.05 V.
 
 Shorter runs of the array deck in ngspice (42 ns with code 1, and 16 ns with LSB0 held high) show where the chain stops. The site retimes LSB0 and the enable reaches the one-unit cell's flip-flop, whose output rises to VDRV. While LOG is high (0.42 ns a period at a conduction of 0.375), the gating NAND output then falls only from 1.7 V to about 0.3 V, and only at the end of the pulse. The gate inverter behind it never sees a low input for long, so the current-source gate rises to 0.34 V at most, and the cell draws no current. On the schematic the same deck pulls the NAND output below 0.1 V 80 ps after LOG crosses its half level, and the gate reaches VDRV 155 ps after it.
 
