@@ -77,12 +77,23 @@ proc write_sources {name codes} {
     close $handle
 }
 
-# Function: 16 clocks of settle count, then 32 codes with every row handover both ways
+# Seeded pseudo-random codes
+proc random_codes {count seed} {
+    set codes {}
+    set state $seed
+    for {set index 0} {$index < $count} {incr index} {
+        set state [expr {(1103515245 * $state + 12345) % 2147483648}]
+        lappend codes [expr {($state >> 16) % 128}]
+    }
+    return $codes
+}
+
+# Function: 16 clocks of settle count, then 64 codes with every row handover both ways
 # READY rises on the sixteenth rising CLK edge after the power-down pulse, so the first code
 # of the list is sampled on the clock after it.
 set settle [lrepeat 16 127]
 set handovers {63 64 63 31 32 31 95 96 95 127 0 127 0 64 0 32 96 32 7 8 15 16 23 24 119 120 127 1 126 2 125 3}
-set codes [concat $settle $handovers]
+set codes [concat $settle $handovers [random_codes 32 1917]]
 write_codes function $codes
 write_events function $codes 0 0 1e-9 2e-9
 
