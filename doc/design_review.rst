@@ -84,7 +84,7 @@ The first whole circuit was read again after it landed, with its own benches rer
    * - 10
      - Device bypass made the follower gate, VDRV and VCAS drift in simulation, so every steady-state figure sat on a numerical ramp.
      - serious
-     - Device bypass is off in every deck, and every figure was run again.
+     - Device bypass is off in every deck, and every figure was run again. With bypass off, the settling rows then showed a real creep: the constant-code benches opened their windows with VDRV 68 mV under the supply loop's level, so they now carry the rail's load in the operating point (benches/lib/vdrv_preload.spice).
      - Rows pout_settled_amplitude and pout_settled_phase (bench pout, every corner at -40, 27 and 85 C). The wake-up measure prints no figure unless its own tail is settled (tests/unit/wakeup.test).
    * - 11
      - The gate-drive delay depended on the cell's weight, so the binary currents led the thermometer currents.
