@@ -12,6 +12,10 @@ namespace eval logic {
 
     # The reset of the gate netlist passes two flops, 0.2 ns in these models
     variable pd_settle_ns 0.5
+
+    # Model and its table, beside dubhe_ctrl in the self-checking bench
+    variable model rtl/dubhe_polar_model.sv
+    variable model_table tests/cases/model_table_linear.txt
 }
 
 # Run one tool with its output in a log file
@@ -86,6 +90,21 @@ proc logic::design_sources {run name} {
     }
 }
 
+# Return the model sources of a testbench that holds the model
+proc logic::model_sources {name} {
+    variable model
+    variable model_table
+    if {$name ne "dubhe_ctrl_tb"} {
+        return {}
+    }
+    foreach path [list $model $model_table] {
+        if {![file exists $path]} {
+            error "$path is missing"
+        }
+    }
+    return [list $model "-P$name.MODEL_TABLE=\"[file normalize $model_table]\""]
+}
+
 # Compile and run one testbench on the RTL or the gate netlist
 proc logic::run_bench {run name figure} {
     variable build_dir
@@ -97,7 +116,7 @@ proc logic::run_bench {run name figure} {
     set label [dict get $labels $run]
     set stem $build_dir/${name}_$run
     puts "compiling $name on the $label"
-    run_tool $stem.compile.log iverilog -g2012 -Wall -o $stem.vvp {*}[design_sources $run $name] $source
+    run_tool $stem.compile.log iverilog -g2012 -Wall -o $stem.vvp {*}[design_sources $run $name] {*}[model_sources $name] $source
     puts "running $name on the $label"
     run_tool $stem.log vvp -n $stem.vvp
     set value [read_figure $stem.log $figure]

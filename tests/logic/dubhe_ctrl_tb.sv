@@ -31,6 +31,36 @@ module dubhe_ctrl_tb;
 
     dubhe_ctrl dut (.*);
 
+    // Model of the output stage, driven through the decoded lines and by the reference code
+    // The table is a parameter, because the model reads it at time zero.
+    parameter MODEL_TABLE = "";
+    logic [6:0] line_code;
+    logic [6:0] expect_code;
+    real        carrier_phase = 0.0;
+    real        line_voltage, line_amplitude, line_phase;
+    real        expect_voltage, expect_amplitude, expect_phase;
+
+    assign line_code = lines_to_code(rowf, rows, coln, lsb);
+    assign expect_code = (!pd && expect_ready) ? {4'(sampled_level), expect_lsb} : 7'd0;
+
+    dubhe_polar_model #(.CODE_TABLE(MODEL_TABLE)) line_model (
+        .code(line_code), .phase(carrier_phase), .load_voltage(line_voltage),
+        .load_amplitude(line_amplitude), .load_phase(line_phase));
+    dubhe_polar_model #(.CODE_TABLE(MODEL_TABLE)) expect_model (
+        .code(expect_code), .phase(carrier_phase), .load_voltage(expect_voltage),
+        .load_amplitude(expect_amplitude), .load_phase(expect_phase));
+
+    // Count the thermometer cells that the row and column lines turn on, as the sites do
+    function automatic logic [6:0] lines_to_code(input logic [3:0] rowf_lines, input logic [3:0] rows_lines,
+                                                 input logic [3:0] coln_lines, input logic [2:0] lsb_lines);
+        logic [3:0] cells;
+        cells = 0;
+        for (int k = 0; k < 15; k++)
+            if ((rowf_lines[k / 4] | (rows_lines[k / 4] & coln_lines[k % 4])) === 1'b1)
+                cells++;
+        return {cells, lsb_lines};
+    endfunction
+
     always #(HALF_PERIOD) clk = !clk;
 
     // Return the settle length in clocks
@@ -101,6 +131,14 @@ module dubhe_ctrl_tb;
         check("ready", {3'b0, ready}, {3'b0, !pd && expect_ready});
         check("fast", {3'b0, fast}, {3'b0, expect_fast});
         check("gclk", {3'b0, gclk}, {3'b0, expect_gclk});
+
+        // Compare the model's amplitude through the lines with that of the code
+        checks++;
+        if (line_amplitude != expect_amplitude) begin
+            failures++;
+            $display("mismatch at %0.3f ns: model amplitude %0.4f V from the lines (code %0d), expected %0.4f V (code %0d)",
+                     $realtime, line_amplitude, line_code, expect_amplitude, expect_code);
+        end
 
         // Rebuild the thermometer cells from the row and column lines
         if (!pd && expect_ready) begin

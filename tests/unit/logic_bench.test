@@ -71,4 +71,22 @@ test gates-3 {a flop without reset in the gate netlist leaves unknown outputs} -
     file delete -force $scratch
 } -result {1 1}
 
+test model-1 {only the self-checking bench holds the model, with its table as a parameter} -body {
+    set previous [pwd]
+    cd $root
+    set sources [logic::model_sources dubhe_ctrl_tb]
+    set none [logic::model_sources dubhe_ctrl_reset_tb]
+    cd $previous
+    list [lindex $sources 0] [string match {-Pdubhe_ctrl_tb.MODEL_TABLE="*model_table_linear.txt"} [lindex $sources 1]] $none
+} -result {rtl/dubhe_polar_model.sv 1 {}}
+
+test model-2 {a missing model table fails} -setup {
+    set saved $logic::model_table
+    set logic::model_table [file join $cases no_such_table.txt]
+} -body {
+    logic::model_sources dubhe_ctrl_tb
+} -cleanup {
+    set logic::model_table $saved
+} -returnCodes error -match glob -result {*no_such_table.txt is missing}
+
 cleanupTests
