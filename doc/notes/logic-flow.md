@@ -64,7 +64,7 @@ The flow took 112 s of wall time and 105 s of CPU time in its steps. The whole `
 
 The bench `logic` runs the self-checking testbench and the reset test twice: once on the RTL and once on build/logic/dubhe_ctrl_gates.v, the Yosys netlist that `make logic` writes (scripts/synth_ctrl.tcl) and that the pout and pdcurrent decks use. The RTL's clock gate is a behavioural latch in simulation and the kit's cell in synthesis, so only the gate-level run simulates the gate that reaches the chip. The kit's cell models are compiled with `FUNCTIONAL` defined and `UNIT_DELAY` set to `#0.1`, so every flop switches 0.1 ns after its clock or reset. The bench refuses a gate netlist that is missing or older than the RTL.
 
-The self-checking testbench also holds two copies of the real-number model (rtl/dubhe_polar_model.sv) with the linear table tests/cases/model_table_linear.txt. One is driven by the code that the row, column and LSB lines turn on, counted as the sites decode them, and the other by the code that the reference expects (zero until READY). At every check the two output amplitudes must be equal. With the planted row-decoder fault this check alone adds about 3300 failures to the 11731 of the line checks, on each run.
+The self-checking testbench also holds two copies of the real-number model (rtl/dubhe_polar_model.sv) with the linear table tests/cases/model_table_linear.txt. One is driven by the code that the row, column and LSB lines turn on, counted as the sites decode them, and the other by the code that the reference expects (zero until READY). At every check the two output amplitudes must be equal. With the planted row-decoder fault this check alone added 3301 failures to the 11731 of the line checks on the RTL run (the gate run of that copy was not resynthesised and was not counted).
 
 The figures failures and unknown_outputs are the sums over both runs, and the log gives the counts of each run. The run `signoff sim signoff/dubhe_polar.toml logic --corner tt` on commit d5f8dcd gave 0 failures and 0 unknown outputs on the RTL and on the gate netlist. The planted fault tests/faults/ctrl_row_full_inclusive.patch, applied to a copy, gave 11731 failures in each run.
 
