@@ -31,7 +31,7 @@ The balun equation is that of benches/lib/balun.spice. The drain chokes and the 
 
 ## Tables
 
-scripts/model_tables.tcl runs benches/model_tables.sp through the sign-off header and netlist of the corner. The deck holds both halves (36 cells and two dpa_driver pre-drivers on their carrier lines) with the real dpa_bias and dpa_supply, the bench balun and its 50 ohm load. The carriers are 0 dBm sines from 50 ohm, and the supplies are ideal sources at the corner's voltages, without the package. VCAS and VDRV come from the real bias blocks, with fast-settle closed for the first 45 ns as in the settled whole-circuit benches.
+scripts/model_tables.tcl runs benches/model_tables.sp through the sign-off header and netlist of the corner. The deck holds both halves (36 cells and two dpa_driver pre-drivers on their carrier lines) with the real dpa_bias and dpa_supply, the bench balun and its 50 ohm load. The carriers are 0 dBm sines from 50 ohm, and the supplies are ideal sources at the corner's voltages, without the package. VCAS and VDRV come from the real bias blocks, with fast-settle closed for the first 45 ns and the rail's load carried in the operating point (benches/lib/vdrv_preload.spice), as in the settled whole-circuit benches.
 
 From 50 ns the code steps from 0 to 127, three carrier periods a code. The enable lines are driven from 50 ohm with 100 ps edges and change half a period after a falling edge of LOG at tt, so that each cell stores its new enable on the next falling edge with half a period of margin. The script finds the steps from the LSB enable, and measures the fundamental of OUTP minus OUTN over the last whole period of each code, which ends where the next code is stored. It prints the spans of VDRV and VCAS over the 128 windows and their largest change from the period before, to show that the bias is settled in every window, and the INL, DNL and AM-PM of the table.
 
@@ -76,7 +76,7 @@ Every figure below is from `signoff sim signoff/dubhe_polar.toml model --corner 
 
 The spans of VDRV (11 to 18 mV) and VCAS (7 to 20 mV) over the 128 windows are mostly a level that depends on the code, because the change of either node from the period before stays near 2 mV and 0.06 mV. The 2 mV is the tail of the VDRV dip that follows each code change (see below), and it leaves a pattern in the table of -0.2 LSB (tt) to -0.29 LSB (ss) on each thermometer step from code 64 up and about +0.15 to +0.24 LSB on the code after it, which sets table_dnl_lsb. That pattern comes from the staircase, not from the steady codes that the tables stand for. Four periods a code would shrink it further at about 30 % more CPU time.
 
-The full-code output power of the whole circuit at ss (5.77 dBm at -40 C, from the settled transistor run of this bench) lies below the 8 dBm of the output power row. That row belongs to the pout bench, which was not run here.
+The figures of the table above were taken before the settled benches carried the rail's load in the operating point, when VDRV sat under the loop's level. With the preload in both decks, the bench at ss (`signoff sim signoff/dubhe_polar.toml model --corner ss` on commit b0a921b) read 7.158 dBm from the model and 7.266 dBm from the transistors, agree_db 0.108 and evm_db -54.1 dB. The output power row at ss is open (signoff/pending).
 
 ## Tolerance check
 
