@@ -24,20 +24,42 @@ proc datasheet::values {path} {
     }
     set records {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        set fields [csv_fields $line]
         if {[llength $fields] != 5} {
             error "$path: cannot read '$line'"
         }
         lassign $fields row where value unit netlist
-        if {![regexp {^(\w+)(?: temp=(-?[0-9.]+))?} $where -> corner temp]} {
+        if {![regexp {^(\w+)(?: temp=(-?[0-9.]+))?(?: sample (\d+)|, .* of (\d+) samples)?$} $where -> corner temp sample samples]} {
             error "$path: cannot read the conditions '$where'"
         }
         if {![string is double -strict $value]} {
             error "$path: value '$value' of $row is not a number"
         }
-        lappend records [dict create row $row corner $corner temp $temp value $value netlist $netlist]
+        lappend records [dict create row $row corner $corner temp $temp sample $sample value $value netlist $netlist]
     }
     return $records
+}
+
+# Split one CSV line, with double quotes around fields that hold commas
+proc datasheet::csv_fields {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    foreach character [split $line ""] {
+        if {$character eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {$character eq "," && !$quoted} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $character
+        }
+    }
+    if {$quoted} {
+        error "unbalanced quotes in '$line'"
+    }
+    lappend fields $field
+    return $fields
 }
 
 # Return temperature and value pairs of one row at one corner, in temperature order
@@ -71,10 +93,15 @@ proc datasheet::table {records units} {
         set netlists {}
         foreach corner {tt ss ff} {
             set pairs {}
+            set sampled {}
             foreach record $records {
                 if {[dict get $record row] eq $row && [dict get $record corner] eq $corner} {
                     set temp [dict get $record temp]
-                    lappend pairs [list [expr {$temp eq "" ? 1e9 : $temp}] [format %.4g [dict get $record value]]]
+                    if {[dict get $record sample] ne ""} {
+                        lappend sampled [dict get $record value]
+                    } else {
+                        lappend pairs [list [expr {$temp eq "" ? 1e9 : $temp}] [format %.4g [dict get $record value]]]
+                    }
                     if {[dict get $record netlist] ni $netlists} {
                         lappend netlists [dict get $record netlist]
                     }
@@ -83,6 +110,9 @@ proc datasheet::table {records units} {
             set values {}
             foreach pair [lsort -real -index 0 $pairs] {
                 lappend values [lindex $pair 1]
+            }
+            if {[llength $sampled]} {
+                lappend values [format "%.4g to %.4g over %d samples" [tcl::mathfunc::min {*}$sampled] [tcl::mathfunc::max {*}$sampled] [llength $sampled]]
             }
             lappend cells [join $values " / "]
         }
@@ -99,7 +129,7 @@ proc datasheet::units {path} {
     close $handle
     set units [dict create]
     foreach line $lines {
-        lassign [split $line ,] row where value unit
+        lassign [csv_fields $line] row where value unit
         if {$unit ne ""} {
             dict set units $row ($unit)
         }

@@ -32,10 +32,14 @@ test datasheet-6 {a range that is no number fails} -body {
     plot::ticks low 3
 } -returnCodes error -match glob -result {*not numeric}
 
-test datasheet-7 {the table gives each row its values by corner and temperature} -body {
+test datasheet-7 {the table gives each row its values by corner and temperature, and the range over samples} -body {
     set path [file join $cases values_pout.csv]
     set lines [split [datasheet::table [datasheet::values $path] [datasheet::units $path]] \n]
     lrange $lines 2 end
-} -result {{| pout_full (dBm) | schematic | 8.07 / 8.33 / 8.31 | 6.4 |  |} {| pdc_full (mW) | schematic | 45.1 |  |  |}}
+} -result {{| pout_full (dBm) | schematic | 8.07 / 8.33 / 8.31 | 6.4 |  |} {| pdc_full (mW) | schematic | 45.1 |  |  |} {| inl_mismatch (LSB) | schematic | 0.1062 to 0.2157 over 2 samples |  |  |} {| fullscale_spread | schematic | 0.0374 |  |  |}}
+
+test datasheet-8 {a quoted field keeps its commas, and an open quote fails} -body {
+    list [datasheet::csv_fields {a,"b, c",d}] [catch {datasheet::csv_fields {a,"b}}]
+} -result {{a {b, c} d} 1}
 
 cleanupTests

@@ -38,3 +38,91 @@ The corners of the results are tt (1.80 V, 3.3 V, 27 C, typical resistors and ca
 Hold PD high to power down. After PD falls, the settle counter holds every cell off for the strapped number of CLK periods and closes the fast-settle switches of the bias for the first half of that count. Strap SETTLE to 64 (the default) or 96 clocks in operation: the bias needs about 400 ns. READY rises when the count ends, and the code on CODE is then applied one clock later.
 
 The balun must present about 400 ohm between OUTP and OUTN and feed VDD33 at its centre. That ratio keeps the cascode drains under 5.5 V peak at ff and -40 C with the +3 sigma full-scale gain of the mismatch run. A higher ratio gives more output at the slow corner and takes the drains over that limit.
+
+## Results
+
+Every figure comes from one run, `.ci/run` on a clean clone of commit 6774ad2, through `signoff run signoff/dubhe_polar.toml`. The table below is written by `make plots` (scripts/datasheet_plots.tcl) from that run's values, one column per corner, with the output power and drain rows at -40, 27 and 85 C in that order. Netlist "schematic" means the schematic netlists of the whole circuit, and "configured" a logic run (Icarus or the OpenROAD flow). The model's figures are the rows evm and model_agreement, and the mismatch rows are composed by the model.
+
+No row has an extracted figure. The cell array is drawn, DRC and LVS clean, and extracted with capacitance, but on the extraction no cell gate switches (the note on the extracted array), so the array's own INL row and the extracted runs of the whole-circuit rows are open. The rows that are not met (pout_full at ss, fullscale_spread, and the stretch row drain_efficiency) are listed with their reasons in signoff/pending.
+
+| Row | Netlist | tt | ss | ff |
+|---|---|---|---|---|
+| function_typical | schematic | 0 |  |  |
+| function | schematic | 0 | 0 | 0 |
+| pout_full (dBm) | schematic | 8.996 / 9.146 / 9.069 | 7.266 / 7.528 / 7.461 | 10.73 / 10.73 / 10.69 |
+| pdc_full (mW) | schematic | 48.97 |  |  |
+| inl (LSB) | schematic | 0.1623 | 0.192 | 0.4346 |
+| inl_mismatch (LSB) | schematic | 0.0737 to 0.2789 over 30 samples |  |  |
+| spur_vdd18 (dBc) | schematic | -68.85 | -73.84 | -73.42 |
+| spur_vdd33 (dBc) | schematic | -64.23 | -59.94 | -65.09 |
+| wakeup (ns) | schematic | 576.7 | 576.7 | 575.6 |
+| pd_current (uA) | schematic |  |  | 3.051 |
+| evm (dB) | schematic |  | -54.07 |  |
+| drain_peak (V) | schematic |  |  | 5.245 / 5.232 / 5.219 |
+| model_agreement (dB) | schematic | 0.1608 | 0.1077 | 0.1655 |
+| stability_follower (dB) | schematic | 0 | 0 | 0 |
+| stability_idle (dBm) | schematic | -74.03 | -74.71 | -73.4 |
+| startup (ns) | schematic | 576.7 | 575.6 | 575.6 |
+| logic_bench | configured | 0 |  |  |
+| logic_reset | configured | 0 |  |  |
+| flow_violations | configured | 0 |  |  |
+| flow_setup_slack (ns) | configured | 0.269 |  |  |
+| flow_hold_slack (ns) | configured | 0.1039 |  |  |
+| drain_efficiency (%) | schematic | 25.07 |  |  |
+| pout_settled_amplitude (%) | schematic | 0.0009049 / 0.002769 / 0.004512 | 0.007507 / 0.003706 / 0.009179 | 0.02214 / 0.0001302 / 0.009358 |
+| pout_settled_phase (mrad) | schematic | 0.5114 / 0.09844 / 0.03161 | 0.5751 / 0.1371 / 0.07555 | 0.4865 / 0.05977 / 0.06075 |
+| cell_pulse_shortest | schematic | 0.9942 | 0.9935 | 0.9955 |
+| cell_pulse_typical | schematic | 0.9942 |  |  |
+| cell_pulse_longest | schematic | 1.007 | 1.007 | 1.008 |
+| cell_centre_spread (ps) | schematic | 1.119e-05 | 0.0001819 | 4.845e-05 |
+| cell_width_spread (ps) | schematic | 6.684e-05 | 0.0008283 | 7.131e-05 |
+| gate_duty (%) | schematic | 37.54 | 36.88 | 37.23 |
+| supply_rejection (dB) | schematic | -46.79 / -46.79 | -48.12 / -48.12 | -45.62 / -45.62 |
+| unit_ratio (%) | schematic | 0.09917 | 0.1981 | 0.05063 |
+| vdrv_offset (mV) | schematic | 0 | 0 | 0.001 |
+| vdrv_rating (V) | schematic | 1.719 | 1.639 | 1.804 |
+| bias_power (mW) | schematic | 1.415 |  |  |
+| startup_supply (ns) | schematic | 225.6 | 255.6 | 191.1 |
+| pd_drain (V) | schematic |  |  | 0.191 |
+| fullscale_spread | schematic | 0.03744 |  |  |
+| weight_dnl (LSB) | schematic | 0 |  |  |
+
+## Plots
+
+Each plot is written by `make plots` from the same run, and says what it shows in its title.
+
+### Output power over temperature and corner
+
+![Output power](plots/pout.png)
+
+The slow corner misses the 8 dBm row by 0.5 to 0.7 dB. The note on output power at the slow corner gives the attempts and the analysis.
+
+### Linearity
+
+![INL](plots/inl.png)
+
+The residual of each of the 8 binary and 15 thermometer codes from the best-fit line, from the linearity bench at each corner.
+
+### Spurs from supply ripple
+
+![Spectrum](plots/spurs.png)
+
+The output at tt around the carrier in 10 MHz bins over the 100 ns window of the ripple benches, with 50 mV peak at 10 MHz on one rail. Only the bins at plus and minus 10 MHz are rows, and the cause of the other bins was not studied.
+
+### Wake-up
+
+![Wake-up](plots/wakeup.png)
+
+The carrier amplitude at the load after power-down release at 5 ns, with SETTLE at 64 clocks. The cells stay off for the 64 clocks of the count (569 ns), and the output is within 0.5 dB of its final amplitude 576.7 ns after release at tt, about 8 ns after the count ends.
+
+### 64-QAM through the model
+
+![Constellation](plots/constellation.png)
+
+The received symbols of the model bench at ss (slow-corner tables), after the matched filter and the best complex gain, against the ideal grid.
+
+### Layout of the cell array
+
+![Array](dpa_array.png)
+
+dpa_array as drawn by layout/dpa_array.tcl, pictured by `make layout-picture`: 355 by 356 um, the two halves mirrored about the column of sites. The note on the array layout describes it.
