@@ -1,6 +1,6 @@
 # dubhe-polar
 
-dubhe-polar is a 7-bit digitally controlled power amplifier for the envelope path of a wideband digital polar transmitter, built as a SKY130 hard macro for a software-defined radio chip. It amplifies complementary 0.9 GHz carriers in two pseudo-differential halves and delivers at least 8 dBm into 50 ohm through a lumped balun. A 7-bit amplitude code, sampled by a 112.5 MHz clock, turns current cells on and off. Every quantity that sets the output amplitude is taken from a filtered node, so ripple on the shared 1.8 V and 3.3 V rails does not reach the output.
+dubhe-polar is a 7-bit digitally controlled power amplifier for the envelope path of a wideband digital polar transmitter, built as a SKY130 hard macro for a software-defined radio chip. It amplifies complementary 0.9 GHz carriers in two pseudo-differential halves into 50 ohm through a lumped balun, against a specification of at least 8 dBm at every corner. A 7-bit amplitude code, sampled by a 112.5 MHz clock, turns current cells on and off. Every quantity that sets the output amplitude is taken from a filtered node, so ripple on the shared 1.8 V and 3.3 V rails does not reach the output.
 
 ```
             CODE[6:0] CLK PD SETTLE                      VDD33 (balun feed)
@@ -19,7 +19,7 @@ dubhe-polar is a 7-bit digitally controlled power amplifier for the envelope pat
                                            +------------+     |
 ```
 
-Each half holds 15 thermometer cells of 8 units in a 4 by 4 grid and three binary cells of 4, 2 and 1 units that share the sixteenth site. A site decodes its enable as ROWF | (ROWS & COLN) and retimes it on the falling edge of the gated code clock, 4.4 ns after the decoder updates, so the decode glitch of a row handover never reaches a cell. Each cell then stores the enable in a flip-flop clocked by the falling edge of its own carrier line LOG and gates LOG with it. A cell therefore turns on or off only while its carrier is low and never emits a partial pulse. A disabled cell steers the carrier into a dummy gate of the same size, so the carrier line and the driver rail see the same load at every code.
+Each half holds 15 thermometer cells of 8 units in a 4 by 4 grid and three binary cells of 4, 2 and 1 units that share the sixteenth site. The 18 sites and 36 cells of both halves also form dpa_array, which is drawn in Magic by layout/dpa_array.tcl and signed off by signoff/dpa_array.toml. A site decodes its enable as ROWF | (ROWS & COLN) and retimes it on the falling edge of the gated code clock, 4.4 ns after the decoder updates, so the decode glitch of a row handover never reaches a cell. Each cell then stores the enable in a flip-flop clocked by the falling edge of its own carrier line LOG and gates LOG with it. A cell therefore turns on or off only while its carrier is low and never emits a partial pulse. A disabled cell steers the carrier into a dummy gate of the same size, so the carrier line and the driver rail see the same load at every code.
 
 The driver rail VDRV comes from a cascoded nfet_03v3_nvt source follower on VDD33, whose gate is driven through res_high_po and MIM capacitance by a replica loop: a reference current flows into three unit current sources under a copy of the cell cascode, with their gates on the rail at the cells. VDRV is the high level of every current-source gate, so the loop sets each unit's on-current as a third of the reference, independent of both rails to first order.
 
@@ -40,49 +40,111 @@ The driver rail VDRV comes from a cascoded nfet_03v3_nvt source follower on VDD3
 
 The bias nodes need about 400 ns to settle after power-down release, and the fast-settle switches are closed for the first half of the count. Strap SETTLE to 64 (the default) or 96 clocks in operation. The 16 and 32 clock straps raise READY before the bias has settled, and serve only simulations that start from a settled bias, such as the benches below.
 
+## Balun ratio
+
+The outputs see a differential load of 400 ohm, a ratio of 8 to the 50 ohm load (benches/lib/balun.spice, rdiff). The cells are current sources, so the drain swing is the cell current times that load, and the ratio is set by the drain limit of 5.5 V at ff, 3.6 V and -40 C, where the unit current is highest. There the settled pout bench reads 5.25 V at full code (CI run below). The mismatch run gives a full-scale current sigma of 3.8 %, and the +3 sigma gain takes the drain to about 5.43 V. A ratio of 415 ohm would reach 5.5 V at +3 sigma and add only 0.16 dB at the slow corner, so the ratio stays at 400 ohm with that margin for the drawn array. The note on output power at the slow corner gives the runs.
+
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) and from one run: `.ci/run` on a clean clone of commit 02706e5, which ran `signoff run signoff/dubhe_polar.toml`. A figure that misses its limit is listed in signoff/pending with its reason.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 6774ad2, on the schematic netlists of the whole circuit (97 minutes on 8 cores). The whole-circuit benches run on the schematic halves: the drawn array is DRC and LVS clean, but its extraction switches no cell gate yet (below), so no row has an extracted figure. The datasheet (doc/datasheet.md) gives every row at every corner, with its plots. A figure that misses its limit is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Function: missing, extra or partial pulses, second changes over 64 codes | 0 | 0 | 0 | 0 |
-| Output power at full code, -40 / 27 / 85 C | at least 8 dBm | 11.6 / 11.0 / 10.7 dBm | 10.3 / 9.3 / 8.4 dBm | 12.9 / 12.2 / 11.7 dBm |
-| DC power at full code, both rails | at most 60 mW | 71.5 mW, not met | | |
-| Drain peak, -40 C | at most 5.5 V | | | 5.59 V, not met |
-| Drain efficiency (stretch) | at least 30 % | 26.2 % | | |
-| Amplitude INL, 15 thermometer and 8 binary codes | at most 2 LSB | 1.64 LSB | 0.93 LSB | 0.37 LSB |
-| Spur from 50 mV, 10 MHz on VDD18 | at most -45 dBc | -36.6 dBc | -31.8 dBc | -60.2 dBc |
-| Spur from 50 mV, 10 MHz on VDD33 | at most -45 dBc | -50.3 dBc | -31.7 dBc | -65.5 dBc |
-| Power-down current, both rails, 85 C | at most 20 uA | | | 4.6 uA |
-| Highest current-source drain in power-down | at most 1.98 V | | | 0.20 V |
+| Output power at full code, -40 / 27 / 85 C | at least 8 dBm | 9.00 / 9.15 / 9.07 dBm | 7.27 / 7.53 / 7.46 dBm, not met | 10.73 / 10.73 / 10.69 dBm |
+| DC power at full code, both rails | at most 60 mW | 49.0 mW | | |
+| Drain peak at full code, -40 / 27 / 85 C | at most 5.5 V | | | 5.25 / 5.23 / 5.22 V |
+| Drain efficiency (stretch) | at least 30 % | 25.1 % | | |
+| Amplitude INL, 15 thermometer and 8 binary codes | at most 2 LSB | 0.16 LSB | 0.19 LSB | 0.43 LSB |
+| Spur from 50 mV, 10 MHz on VDD18, code 64 | at most -45 dBc | -68.9 dBc | -73.8 dBc | -73.4 dBc |
+| Spur from 50 mV, 10 MHz on VDD33, code 64 | at most -45 dBc | -64.2 dBc | -59.9 dBc | -65.1 dBc |
+| Wake-up to within 0.5 dB, SETTLE 64 clocks | at most 1000 ns | 576.7 ns | 576.7 ns | 575.6 ns |
+| Power-down current, both rails, 85 C | at most 20 uA | | | 3.05 uA |
+| Model against transistors at full code | at most 0.5 dB | 0.16 dB | 0.11 dB | 0.17 dB |
+| EVM of 64-QAM, slow-corner tables (model) | at most -30 dB | | -54.1 dB | |
 | Follower peaking | at most 3 dB | 0 dB | 0 dB | 0 dB |
-| Output with the carrier removed | at most -40 dBm | -48.3 dBm | -45.9 dBm | -49.1 dBm |
-| VDRV over VDD33 at 10 MHz | at most -45 dB | -41.8 dB | -43.8 dB | -39.9 dB |
-| Shortest gate pulse over the enable sweep | at least 0.95 of the median | 0.998 | 0.923 | 0.998 |
-| Longest gate pulse over the enable sweep | at most 1.05 of the median | 1.003 | 1.004 | 1.001 |
-| Current per unit, cells of 1, 2, 4, 8 units and the replica | spread at most 0.5 % | 1.8 % | 7.8 % | 2.5 % |
-| Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | |
+| Output with the carriers removed | at most -40 dBm | -74.0 dBm | -74.7 dBm | -73.4 dBm |
+| VDRV over VDD33 at 10 MHz | at most -45 dB | -46.8 dB | -48.1 dB | -45.6 dB |
+| Logic bench failures and unknown outputs, RTL and gates | 0 and 0 | 0 and 0 | | |
+| Flow: violations, setup and hold slack (slow and fast Liberty) | 0, at least 0 ns | 0, 0.269 ns, 0.104 ns | | |
+| INL across 30 mismatch samples (model), tt | at most 2 LSB | 0.28 LSB | | |
+| Full-scale current spread across the mismatch samples, tt | sigma/mean at most 0.01 | 0.037, not met | | |
 
-The wake-up rows, from the same run, are met at every corner: 570 to 571 ns from power-down release to within 0.5 dB of the final amplitude, and 591 to 603 ns until both bias nodes are within 1 % of their final values, against 1000 ns each.
+## Benches
 
-That run took about 95 minutes on 8 cores (93 minutes of specification rows and 75 s of planted faults), above the 60 minutes that the plan allows, so the benches must be shortened before more are added. It ended in SIGNOFF FAIL on two items that the next commit lists or retargets: the enable sweep at ss (0.923) and the planted slave-clock fault, which was aimed at the row that now fails at ss and now aims at the same sweep at tt alone.
+Every whole-circuit bench holds the package (three VSS bond wires of 0.33 nH and 0.07 ohm, and the supply wires) and the macro's own decoupling, with device bypass off.
 
-The mismatch and model rows are not built yet and are listed in signoff/pending, as are the layout and the extracted rows.
+| Bench | What it runs | Figures |
+|---|---|---|
+| function | whole circuit with the RTL of dubhe_ctrl, 64 codes at 112.5 MS/s with the carrier offset by 1/512, so that CLK walks across the carrier phase | errors: a missing, extra or partial gate pulse, or a second change within one code, per cell and carrier cycle |
+| pout | whole circuit at full code with the gate-level logic, settled start, 100 ns window | output and DC power, drain peak, drain efficiency, gate conduction, VDRV load, settling of the carrier over the window |
+| inl | whole circuit with the RTL, the 8 binary and 15 thermometer codes, one clock each | INL against the best-fit line |
+| ripple18, ripple33 | whole circuit at code 64, 50 mV peak at 10 MHz on one rail, settled start | spur_dbc |
+| wakeup | whole circuit with the RTL, full code, power-down released at 5 ns, SETTLE at 64 clocks | time to within 0.5 dB of the final amplitude, and until the bias nodes are within 1 % |
+| pdcurrent | whole circuit with the gate-level logic in power-down, carrier and clock running | supply current, drain levels |
+| stability | AC of the driver supply loop, and the whole circuit at full code with the carriers removed | peaking, rejection, idle output |
+| cell_timing | cells of 1, 2, 4 and 8 units on a pre-driver, enable swept across the carrier | gate pulse widths, centre and width spreads, conduction |
+| units | dpa_bias and dpa_supply with cells of every weight | current per unit against the replica, VDRV offset |
+| startup | dpa_bias and dpa_supply from a supply ramp, PD low, and PD released | time until the reference and both bias nodes are within 1 % |
+| mismatch | 30 fixed-seed DC samples of the 36 cells, the replica and the reference, composed by the model | INL and step error under mismatch, full-scale spread |
+| model | tables from a staircase of the 128 codes on both halves and the balun, the model at full code, a settled full-code run of the whole circuit, and 64-QAM through the model | agree_db, evm_db |
+| logic | self-checking bench and reset test of dubhe_ctrl, on its RTL and on its Yosys netlist with the kit's cell models | failures, unknown outputs |
+| flow | the stock OpenROAD flow on dubhe_ctrl at the slow and fast corners with a 5 % derate | violations, setup and hold slack |
+| array (dpa_array.toml) | the drawn array alone with bench carriers and the 23 linearity codes on its decode lines | INL |
 
-The OpenROAD flow rows and the gate-level logic runs came later and are not in the table above. The run `signoff sim signoff/dubhe_polar.toml flow --corner tt` on commit aea625a routed dubhe_ctrl with no violation, a worst setup slack of 0.269 ns (slow corner) and a worst hold slack of 0.104 ns (fast corner). The logic bench on commit d5f8dcd gave 0 failures and 0 unknown outputs on both the RTL and the gate netlist. The note "OpenROAD flow and gate-level runs of dubhe_ctrl" in doc/notes describes both.
+The settled start of the constant-code benches (pout, ripple18, ripple33, stability and the model's transistor run) drives the decode lines from 50 ohm sources through the kit's line buffers, closes the fast-settle switches for 45 ns, and carries the VDRV load of the carriers in the operating point with a bench current that ramps out over the first carrier period (the note on the settled start). Without that current, VDRV sat 68 mV under the loop's level at tt and -40 C and crept through the window.
 
-Each whole-circuit run prints the CPU seconds per simulated nanosecond of its own log. With eight runs sharing eight cores, the function bench took 2.3 s/ns (reltol 1e-2), pout 3.2 s/ns with the gate-level logic (reltol 5e-3), and the ripple and INL benches 4.4 to 4.5 s/ns (reltol 2e-3).
+The ripple rows measure one thing: the larger of the two sidebands at 0.9 GHz plus and minus 10 MHz at the 50 ohm load, against the carrier, with a 50 mV peak sine at 10 MHz on the board side of one rail's package wire. The window is one ripple period (100 ns from 55 ns), which holds a whole number of periods of the carrier and of both sidebands, so each tone is read by a quadrature mixer without leakage from the others. They say nothing about other spurs (such as those of the code clock), about ripple at other frequencies, or about both rails at once.
+
+## CI time
+
+`make check` signs off both configurations at once: signoff/dubhe_polar.toml on all 8 cores, and signoff/dpa_array.toml on 3. The table comes from the logs of the CI run above through `tclsh scripts/bench_times.tcl`, which sums the analysis time that ngspice reports in each run. Runs share the cores, so their CPU time per simulated nanosecond rises with the load.
+
+| Bench | Simulated ns per run | Runs | CPU s, all runs | CPU s per run |
+|---|---|---|---|---|
+| pout | 155 | 10 | 8133 | 813 |
+| function | 723 | 3 | 6430 | 2143 |
+| inl | 363 | 3 | 4936 | 1645 |
+| wakeup | 640 | 3 | 4299 | 1433 |
+| model | 479 | 3 | 3218 | 1073 |
+| stability | 91 | 3 | 2597 | 866 |
+| cell_timing | 1100 | 3 | 1853 | 618 |
+| ripple33 | 155 | 3 | 1259 | 420 |
+| ripple18 | 155 | 3 | 1230 | 410 |
+| pdcurrent | 65 | 1 | 227 | 227 |
+| flow | none | 1 | not in the logs | |
+| logic | none | 1 | not in the logs | |
+| mismatch | none | 31 | not in the logs | |
+| startup | none | 3 | not in the logs | |
+| units | none | 3 | not in the logs | |
+
+The whole CI took 5841 s (97 minutes) on 8 cores, with the unit tests, the builds (netlists, logic, layout, extraction) and both sign-offs. signoff/dubhe_polar.toml spent 5054 s on its rows and 725 s on its three planted faults, which run after the rows, and signoff/dpa_array.toml ran beside it in 1421 s of rows and a minute each of DRC, LVS, extraction and its fault. That is over the 75 minutes that the plan allows. The longest single run was the function bench at ff with 2692 CPU s (45 minutes), under the 50-minute bound.
+
+The runs start in the order of the locked rows, so the wake-up, model and stability runs start only after the output power, linearity and ripple runs, and the three array runs take three cores for the first 24 minutes. Taken away since the last landing: the settle count of the constant-code benches, and 30 % of the wake-up bench (a 50 ps step limit that gave the same figures). Added: the model bench (3218 CPU s), the mismatch run, the flow, the extraction of the array and its three runs. The tt run of the stability bench took 1891 CPU s against 300 to 400 s at ss and ff, and its cause was not found.
+
+## Open items
+
+signoff/pending lists every row that is not met and every part that is not built, and CI prints it. In short:
+
+- Output power at ss: 7.27 to 7.53 dBm against 8 dBm. The unit current spreads 1.49 times from ss to ff, and the drain limit at ff holds the balun ratio. Four attempts and the analysis are in the note on output power at the slow corner.
+- Full-scale spread under mismatch: 3.7 % sigma over mean against 1 %, set by the reference core's mirror and the three-unit replica.
+- The extracted array: no cell gate switches on the extraction, because the drawn gate nets of each unit slice carry about 19 fF that the gate-drive stage was not sized for (the note on the extracted array). The array's INL row and every extracted figure are open until the slice or its gate drive is redone.
+- The function run with 50 ps added on the ROWF lines (`make rowf-delay`) has no recorded result, the wake-up at the 96-clock strap is not run, and dubhe_ctrl has no reset at power-on with PD low, so FAST after the supply ramp is not guaranteed.
 
 ## Running
 
-You need the tools of this machine: ngspice, xschem, Yosys, Icarus Verilog, OpenROAD, KLayout, Tcl and the `signoff` command, which the project needs as its sign-off tool, with SKY130 at `$PDK_ROOT` and the OpenROAD flow scripts at `$FLOW_HOME`.
+You need the tools of this machine: ngspice, xschem, Magic, KLayout, Yosys, Icarus Verilog, OpenROAD with the flow scripts at `$FLOW_HOME`, Tcl and the `signoff` command, which the project needs as its sign-off tool, with SKY130 at `$PDK_ROOT`. `make plots` also needs ImageMagick.
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the netlists and the logic, then runs the main job, the function bench, at tt |
+| `make typical` | builds the netlists and the logic, then runs the function bench at tt |
+| `make check` | builds everything, runs the unit tests and signs off both configurations |
+| `make layout` | draws the array into build/layout |
+| `make extracted` | extracts the drawn array and merges its parallel units |
+| `make layout-picture` | writes the pictures of the drawn array |
 | `make flow` | runs the stock OpenROAD flow on dubhe_ctrl in build/flow |
 | `make flow-picture` | writes doc/dubhe_ctrl_flow.png from the flow's GDS |
-| `make check` | builds everything, runs the unit tests and then `signoff run signoff/dubhe_polar.toml` |
+| `make plots` | writes the datasheet's plots and results table from the last whole sign-off run |
+| `make rowf-delay` | runs the function bench at tt with 50 ps added on the ROWF lines, in a copy |
 
 The test command of the project is `make check`, and CI (`.ci/run`) runs it. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.

@@ -1,15 +1,41 @@
 # Simulation time of the whole circuit
 
-An array of 18 sites and 36 cells with ideal drivers (about 1100 transistors) took 64 s to set up in a plain ngspice run. Most of that went to model checks, and `set ng_nomodcheck` in .spiceinit, which the sign-off command also sets, cut it to about 10 s.
+The whole circuit holds about 1850 transistors below the logic, and 1044 more where the gate-level logic is in the deck (pout, pdcurrent, stability). Its cost per simulated nanosecond is set by the carrier. The pre-drivers, the carrier lines and the cells switch twice a period in each half, and the error control places most time points on those edges. Between them the step is limited by the print step of the `.tran` card, which ngspice takes as the largest step unless a fourth value is given. Device evaluation takes about three quarters of the analysis time, and each time point takes close to four Newton iterations. `set ng_nomodcheck`, which the sign-off command sets, keeps the setup of a run near 10 s.
 
-The whole circuit with the RTL in d_cosim (about 1850 transistors) needed about 130 time points a nanosecond at the default tolerances, and 7 to 8 CPU seconds per simulated nanosecond. The step is set by the error control, not by the step limit of the .tran card, since 20 ps and 50 ps gave the same points. Over 15 ns at tt:
+## Step limits
 
-| reltol | trtol | Time points | CPU seconds |
-|---|---|---|---|
-| 2e-3 | 12 | 1923 | 53 |
-| 2e-3 | 30 | 1923 | 56 |
-| 2e-3 | 12, gear | 2957 | 72 |
-| 5e-3 | 12 | 1167 | 36 |
-| 1e-2 | 12 | 723 | 28 |
+The steady-state decks (pout, ripple18, ripple33) hold the step at 20 ps. A limit of 100 ps cut the points of pout by six, but its carrier amplitude then moved by 1 % and its phase by 10 mrad from one 20 ns block to the next, so those decks keep 20 ps.
 
-Each deck now sets its own reltol: 2e-3 where a spur or an INL is measured, 5e-3 for power and settling, and 1e-2 for gate pulse timing in the function bench. Each whole-circuit run prints cpu_s_per_ns from its own log.
+The function bench steps up to 50 ps, which gave the same result as 20 ps at tt (0 errors) in 17 % less CPU time.
+
+The wake-up bench steps up to 50 ps as well. At tt it read 576.67 ns for both the wake-up and the bias settling, as the run with 20 ps did, in 1.97 against 2.81 CPU s per ns (`signoff sim signoff/dubhe_polar.toml wakeup --corner tt` on copies of commits 32eddaf and 5c0dcf5, which differ in no circuit and not in this deck).
+
+The linearity bench keeps 20 ps. With 50 ps its INL at tt read 0.214 LSB against 0.162 LSB, in 3.95 against 5.83 CPU s per ns under a similar load (the same command for inl, on copies of commits 32eddaf and 0c6bdcf, which differ in no circuit and not in this deck), so the figure moved and the saving was not taken.
+
+Device bypass stays off in every deck. With bypass=1 the high-impedance bias nodes drifted numerically under the carrier, and every steady-state figure sat on that ramp.
+
+## Runs of one CI
+
+The table is `tclsh scripts/bench_times.tcl build/signoff/dubhe_polar` on the CI run of commit 6774ad2 (the README's run). It sums the analysis time that ngspice reports in each run's logs. The decks of startup, units, mismatch and the array bench print no analysis time, and the logic and flow benches run no ngspice, so those are counted as runs without time.
+
+| Bench | Simulated ns per run | Runs | CPU s, all runs | CPU s per run |
+|---|---|---|---|---|
+| pout | 155 | 10 | 8133 | 813 |
+| function | 723 | 3 | 6430 | 2143 |
+| inl | 363 | 3 | 4936 | 1645 |
+| wakeup | 640 | 3 | 4299 | 1433 |
+| model | 479 | 3 | 3218 | 1073 |
+| stability | 91 | 3 | 2597 | 866 |
+| cell_timing | 1100 | 3 | 1853 | 618 |
+| ripple33 | 155 | 3 | 1259 | 420 |
+| ripple18 | 155 | 3 | 1230 | 410 |
+| pdcurrent | 65 | 1 | 227 | 227 |
+| flow | none | 1 | not in the logs | |
+| logic | none | 1 | not in the logs | |
+| mismatch | none | 31 | not in the logs | |
+| startup | none | 3 | not in the logs | |
+| units | none | 3 | not in the logs | |
+
+The whole CI took 5841 s. With 34 200 CPU seconds of ngspice analysis in the logs above, 8 cores would need at least 71 minutes for those runs alone if they packed perfectly, so the 75 minutes of the plan cannot be met by the order of the runs. The largest shares are the ten pout runs (the rows at three temperatures and the DC power row at tt run separately, although the tt run at 27 C and the plain tt run hold the same conditions), the function bench (64 codes, up to 45 minutes at ff under full load) and the linearity bench.
+
+The CPU time per simulated ns rose with the load: pout took 660 s at tt with two other runs beside it and 813 s on average in CI.
