@@ -38,4 +38,4 @@ The table is `tclsh scripts/bench_times.tcl build/signoff/dubhe_polar` on the CI
 
 The whole CI took 5841 s. With 34 200 CPU seconds of ngspice analysis in the logs above, 8 cores would need at least 71 minutes for those runs alone if they packed perfectly, so the 75 minutes of the plan cannot be met by the order of the runs. The largest shares are the ten pout runs (the rows at three temperatures and the DC power row at tt run separately, although the tt run at 27 C and the plain tt run hold the same conditions), the function bench (64 codes, up to 45 minutes at ff under full load) and the linearity bench.
 
-The CPU time per simulated ns rose with the load: pout took 660 s at tt with two other runs beside it and 813 s on average in CI.
+The CPU time per simulated ns rose with the load: pout took 658 and 663 s at ff and ss with a few other runs beside it (`signoff sim signoff/dubhe_polar.toml pout --corner ss,ff --at temp=-40` on commit 5c0dcf5), and 813 s on average in CI.
