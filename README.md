@@ -42,7 +42,7 @@ The bias nodes need about 400 ns to settle after power-down release, and the fas
 
 ## Balun ratio
 
-The outputs see a differential load of 400 ohm, a ratio of 8 to the 50 ohm load (benches/lib/balun.spice, rdiff). The cells are current sources, so the drain swing is the cell current times that load, and the ratio is set by the drain limit of 5.5 V at ff, 3.6 V and -40 C, where the unit current is highest. There the settled pout bench reads 5.25 V at full code (CI run below). The mismatch run gives a full-scale current sigma of 3.8 %, and the +3 sigma gain takes the drain to about 5.43 V. A ratio of 415 ohm would reach 5.5 V at +3 sigma and add only 0.16 dB at the slow corner, so the ratio stays at 400 ohm with that margin for the drawn array. The note on output power at the slow corner gives the runs.
+The outputs see a differential load of 400 ohm, a ratio of 8 to the 50 ohm load (benches/lib/balun.spice, rdiff). The cells are current sources, so the drain swing is the cell current times that load, and the ratio is set by the drain limit of 5.5 V at ff, 3.6 V and -40 C, where the unit current is highest. There the settled pout bench reads 5.25 V at full code (CI run below). The mismatch run gives a full-scale current sigma of 3.7 %, and the +3 sigma gain takes the drain to about 5.43 V. A ratio of 415 ohm would reach 5.5 V at +3 sigma and add only 0.16 dB at the slow corner, so the ratio stays at 400 ohm with that margin for the drawn array. The note on output power at the slow corner gives the runs.
 
 ## Results
 
@@ -69,6 +69,8 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 6774
 | Flow: violations, setup and hold slack (slow and fast Liberty) | 0, at least 0 ns | 0, 0.269 ns, 0.104 ns | | |
 | INL across 30 mismatch samples (model), tt | at most 2 LSB | 0.28 LSB | | |
 | Full-scale current spread across the mismatch samples, tt | sigma/mean at most 0.01 | 0.037, not met | | |
+
+The logic bench also checks the model's output amplitude through the decoded lines since commit b187f06, after that run. `signoff sim signoff/dubhe_polar.toml logic --corner tt` on that commit gave 0 failures and 0 unknown outputs.
 
 ## Benches
 
