@@ -70,7 +70,7 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 6774
 | INL across 30 mismatch samples (model), tt | at most 2 LSB | 0.28 LSB | | |
 | Full-scale current spread across the mismatch samples, tt | sigma/mean at most 0.01 | 0.037, not met | | |
 
-The logic bench also checks the model's output amplitude through the decoded lines since commit b187f06, after that run. `signoff sim signoff/dubhe_polar.toml logic --corner tt` on that commit gave 0 failures and 0 unknown outputs.
+The logic bench also checks the model's output amplitude through the decoded lines since commit b187f06, after that run. `signoff sim signoff/dubhe_polar.toml logic --corner tt` on commit 34283b9, which holds the same bench, gave 0 failures and 0 unknown outputs.
 
 ## Benches
 
