@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dubhe_polar.toml
 CONFIGS := signoff/dubhe_polar.toml signoff/dpa_array.toml
 
-.PHONY: all netlists array layout extracted layout-picture logic flow flow-picture plots test check typical rowf-delay clean
+.PHONY: all netlists array layout extracted layout-picture logic flow flow-picture plots test check typical rowf-delay wakeup-settle96 clean
 
 all: netlists array layout extracted logic
 
@@ -93,6 +93,14 @@ rowf-delay: all
 	cp -r build/xschem build/logic build/rowf_delay/build/
 	patch -d build/rowf_delay -p1 < tests/cases/rowf_delay.patch
 	cd build/rowf_delay && signoff sim signoff/dubhe_polar.toml function --corner tt | tee rowf_delay.log
+
+# Wake-up at tt with SETTLE at 96 clocks, in a copy of the project
+wakeup-settle96: all
+	rm -rf build/wakeup96 && mkdir -p build/wakeup96/build
+	cp -r Makefile benches scripts signoff spice xschem rtl tests build/wakeup96/
+	cp -r build/xschem build/logic build/wakeup96/build/
+	patch -d build/wakeup96 -p1 < tests/cases/wakeup_settle96.patch
+	cd build/wakeup96 && signoff sim signoff/dubhe_polar.toml wakeup --corner tt | tee wakeup96.log
 
 # Sign off every configuration at once: the array's few runs share the cores with the
 # whole circuit's long queue

@@ -111,4 +111,7 @@ write_sources full [lrepeat 30 127]
 
 # Wake-up: power-down from the start, released at 5 ns, settle strap at 64 clocks
 write_events wakeup [lrepeat 80 127] 2 1 0.5e-9 5e-9
+
+# Wake-up at the longest strap, 96 clocks, for the run outside CI
+write_events wakeup96 [lrepeat 112 127] 3 1 0.5e-9 5e-9
 puts "wrote the code vectors in $folder"
