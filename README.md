@@ -131,7 +131,9 @@ signoff/pending lists every row that is not met and every part that is not built
 - Output power at ss: 7.27 to 7.53 dBm against 8 dBm. The unit current spreads 1.49 times from ss to ff, and the drain limit at ff holds the balun ratio. Four attempts and the analysis are in the note on output power at the slow corner.
 - Full-scale spread under mismatch: 3.7 % sigma over mean against 1 %, set by the reference core's mirror and the three-unit replica.
 - The extracted array: no cell gate switches on the extraction, because the drawn gate nets of each unit slice carry about 19 fF that the gate-drive stage was not sized for (the note on the extracted array). The array's INL row and every extracted figure are open until the slice or its gate drive is redone.
-- The function run with 50 ps added on the ROWF lines (`make rowf-delay`) has no recorded result, the wake-up at the 96-clock strap is not run, and dubhe_ctrl has no reset at power-on with PD low, so FAST after the supply ramp is not guaranteed.
+- dubhe_ctrl has no reset at power-on with PD low, so FAST after the supply ramp is not guaranteed.
+
+Two runs outside CI are recorded in the note on runs outside CI: the function bench with 50 ps added on the ROWF lines (0 errors at tt) and the wake-up at the 96-clock strap (861 ns at tt).
 
 ## Running
 
@@ -148,5 +150,6 @@ You need the tools of this machine: ngspice, xschem, Magic, KLayout, Yosys, Icar
 | `make flow-picture` | writes doc/dubhe_ctrl_flow.png from the flow's GDS |
 | `make plots` | writes the datasheet's plots and results table from the last whole sign-off run |
 | `make rowf-delay` | runs the function bench at tt with 50 ps added on the ROWF lines, in a copy |
+| `make wakeup-settle96` | runs the wake-up bench at tt with SETTLE at 96 clocks, in a copy |
 
 The test command of the project is `make check`, and CI (`.ci/run`) runs it. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
