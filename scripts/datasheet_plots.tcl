@@ -271,18 +271,7 @@ proc datasheet::constellation {run corner png} {
     set received [lrange $received 64 end-64]
 
     # Take out the best complex gain, as the EVM does
-    set crossReal 0.0
-    set crossImag 0.0
-    set power 0.0
-    foreach a $sent r $received {
-        lassign $a ar ai
-        lassign $r rr ri
-        set crossReal [expr {$crossReal + $rr * $ar + $ri * $ai}]
-        set crossImag [expr {$crossImag + $ri * $ar - $rr * $ai}]
-        set power [expr {$power + $ar * $ar + $ai * $ai}]
-    }
-    set gainReal [expr {$crossReal / $power}]
-    set gainImag [expr {$crossImag / $power}]
+    lassign [qam::best_gain $sent $received] gainReal gainImag
     set gain [expr {$gainReal ** 2 + $gainImag ** 2}]
     set points {}
     foreach r $received {

@@ -88,8 +88,8 @@ proc qam::matched {real imag taps samples count} {
     return $received
 }
 
-# Return the rms EVM of received symbols against the sent ones, after the best complex gain
-proc qam::evm {sent received} {
+# Return the complex gain that best maps the sent symbols onto the received ones
+proc qam::best_gain {sent received} {
     if {[llength $sent] != [llength $received] || [llength $sent] == 0} {
         error "[llength $received] received symbols for [llength $sent] sent"
     }
@@ -106,8 +106,12 @@ proc qam::evm {sent received} {
     if {$power <= 0} {
         error "the sent symbols have no power"
     }
-    set gainReal [expr {$crossReal / $power}]
-    set gainImag [expr {$crossImag / $power}]
+    return [list [expr {$crossReal / $power}] [expr {$crossImag / $power}]]
+}
+
+# Return the rms EVM of received symbols against the sent ones, after the best complex gain
+proc qam::evm {sent received} {
+    lassign [best_gain $sent $received] gainReal gainImag
     if {hypot($gainReal, $gainImag) == 0} {
         error "the received symbols do not correlate with the sent ones"
     }

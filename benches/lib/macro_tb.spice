@@ -1,8 +1,8 @@
 * Common testbench around the macro: supplies, package, carriers and load
 
 * Each deck sets its own reltol: 2e-3 where a spur is measured, 5e-3 for power, linearity and
-* settling, 1e-2 for gate pulse timing and the wake-up. Device bypass stays off, because with
-* bypass=1 the high-impedance bias nodes drift numerically under the carrier.
+* settling, 1e-2 for gate pulse timing and the wake-up. Device bypass stays off, because with it
+* on the high-impedance bias nodes drift numerically under the carrier.
 .options klu abstol=1e-10 vntol=1e-5 trtol=12 bypass=0
 .param fcarrier=0.9e9 fclock=112.5e6 carrier_dbm=0
 .param ripple18=0 ripple33=0 fripple=10e6
