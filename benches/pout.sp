@@ -14,23 +14,27 @@ dubhe-polar output power at full code, settled core with the gate-level logic be
 bcos mixc 0 v={v(rfout)*cos(2*3.14159265*fcarrier*time)}
 bsin mixs 0 v={v(rfout)*sin(2*3.14159265*fcarrier*time)}
 
-.tran 20p 155n
+.tran 20p 79.45n
 .control
 save v(mixc) v(mixs) i(vsup18) i(vsup33) i(vfeed) v(outp) v(outn) v(sup33) v(sup18) v(vss)
 save v(xcore.vdrv) v(xcore.vdrvp) v(xcore.vdrvn) v(xcore.vcas) v(xcore.xhalfp.xcell0.g)
 run
 
-* Measure over 90 carrier periods from 55 ns, the window of the ripple benches
-meas tran inphase integ v(mixc) from=55n to=155n
-meas tran quadrature integ v(mixs) from=55n to=155n
-meas tran i18 avg i(vsup18) from=55n to=155n
-meas tran i33 avg i(vsup33) from=55n to=155n
-meas tran ifeed avg i(vfeed) from=55n to=155n
-meas tran vpeakp max v(outp) from=55n to=155n
-meas tran vpeakn max v(outn) from=55n to=155n
-meas tran v33 avg v(sup33) from=55n to=155n
-meas tran v18 avg v(sup18) from=55n to=155n
-let window = 100e-9
+* Measure over 40 carrier periods and 5 code clocks from 35 ns
+let start = 35e-9
+let stop = start + 40/0.9e9
+let head = start + 18/0.9e9
+let tail = stop - 18/0.9e9
+meas tran inphase integ v(mixc) from=$&start to=$&stop
+meas tran quadrature integ v(mixs) from=$&start to=$&stop
+meas tran i18 avg i(vsup18) from=$&start to=$&stop
+meas tran i33 avg i(vsup33) from=$&start to=$&stop
+meas tran ifeed avg i(vfeed) from=$&start to=$&stop
+meas tran vpeakp max v(outp) from=$&start to=$&stop
+meas tran vpeakn max v(outn) from=$&start to=$&stop
+meas tran v33 avg v(sup33) from=$&start to=$&stop
+meas tran v18 avg v(sup18) from=$&start to=$&stop
+let window = stop - start
 let amplitude = 2*sqrt(inphase^2 + quadrature^2)/window
 let pout_mw = amplitude^2/(2*50)*1e3
 let pout_dbm = 10*log10(pout_mw)
@@ -44,10 +48,10 @@ end
 print pout_dbm pdc_mw stage_mw de_pct vdrain_peak_v
 
 * Compare the carrier over the first and last 18 periods of the window
-meas tran first_inphase integ v(mixc) from=55n to=75n
-meas tran first_quadrature integ v(mixs) from=55n to=75n
-meas tran last_inphase integ v(mixc) from=135n to=155n
-meas tran last_quadrature integ v(mixs) from=135n to=155n
+meas tran first_inphase integ v(mixc) from=$&start to=$&head
+meas tran first_quadrature integ v(mixs) from=$&start to=$&head
+meas tran last_inphase integ v(mixc) from=$&tail to=$&stop
+meas tran last_quadrature integ v(mixs) from=$&tail to=$&stop
 let first_amplitude = sqrt(first_inphase^2 + first_quadrature^2)
 let last_amplitude = sqrt(last_inphase^2 + last_quadrature^2)
 let settled_pct = 100*abs(last_amplitude/first_amplitude - 1)
@@ -60,10 +64,10 @@ end
 print settled_pct settled_mrad
 
 * Show the bias nodes flat: their mean over the first and last 18 periods
-meas tran vdrv_first avg v(xcore.vdrv) from=55n to=75n
-meas tran vdrv_last avg v(xcore.vdrv) from=135n to=155n
-meas tran vcas_first avg v(xcore.vcas) from=55n to=75n
-meas tran vcas_last avg v(xcore.vcas) from=135n to=155n
+meas tran vdrv_first avg v(xcore.vdrv) from=$&start to=$&head
+meas tran vdrv_last avg v(xcore.vdrv) from=$&tail to=$&stop
+meas tran vcas_first avg v(xcore.vcas) from=$&start to=$&head
+meas tran vcas_last avg v(xcore.vcas) from=$&tail to=$&stop
 let vdrv_drift_mv = (vdrv_last - vdrv_first)*1e3
 let vcas_drift_mv = (vcas_last - vcas_first)*1e3
 print vdrv_drift_mv vcas_drift_mv
@@ -71,27 +75,27 @@ print vdrv_drift_mv vcas_drift_mv
 * VDRV rail current, from the drop across the distribution resistors of both halves
 let drop_p = v(xcore.vdrv) - v(xcore.vdrvp)
 let drop_n = v(xcore.vdrv) - v(xcore.vdrvn)
-meas tran vdrv_dropp avg drop_p from=55n to=155n
-meas tran vdrv_dropn avg drop_n from=55n to=155n
+meas tran vdrv_dropp avg drop_p from=$&start to=$&stop
+meas tran vdrv_dropn avg drop_n from=$&start to=$&stop
 let vdrv_ma = (vdrv_dropp + vdrv_dropn)/0.5*1e3
 print vdrv_ma
 
 * Bounce of the chip ground and the bias nodes against the board ground
-meas tran vss_pp pp v(vss) from=55n to=155n
-meas tran vdrv_pp pp v(xcore.vdrv) from=55n to=155n
-meas tran vcas_pp pp v(xcore.vcas) from=55n to=155n
+meas tran vss_pp pp v(vss) from=$&start to=$&stop
+meas tran vdrv_pp pp v(xcore.vdrv) from=$&start to=$&stop
+meas tran vcas_pp pp v(xcore.vcas) from=$&start to=$&stop
 let vss_bounce_mv = vss_pp*1e3
 let vdrv_bounce_mv = vdrv_pp*1e3
 let vcas_bounce_mv = vcas_pp*1e3
 print vss_bounce_mv vdrv_bounce_mv vcas_bounce_mv
 
 * Gate duty of cell 0 of the P half over one period, at half its swing
-meas tran gate_high max v(xcore.xhalfp.xcell0.g) from=135n to=155n
-meas tran gate_low min v(xcore.xhalfp.xcell0.g) from=135n to=155n
+meas tran gate_high max v(xcore.xhalfp.xcell0.g) from=$&tail to=$&stop
+meas tran gate_low min v(xcore.xhalfp.xcell0.g) from=$&tail to=$&stop
 let gate_half = (gate_high + gate_low)/2
-meas tran gate_up when v(xcore.xhalfp.xcell0.g)=$&gate_half rise=1 from=145n
+meas tran gate_up when v(xcore.xhalfp.xcell0.g)=$&gate_half rise=1 from=$&tail
 meas tran gate_down when v(xcore.xhalfp.xcell0.g)=$&gate_half fall=1 from=$&gate_up
-meas tran gate_next when v(xcore.xhalfp.xcell0.g)=$&gate_half rise=2 from=145n
+meas tran gate_next when v(xcore.xhalfp.xcell0.g)=$&gate_half rise=2 from=$&tail
 let duty_pct = 100*(gate_down - gate_up)/(gate_next - gate_up)
 print duty_pct
 

@@ -53,7 +53,7 @@ rgclk gclksrc gclk 50
 * then steps VDRV and VCAS, which couples into the follower gate and VCAS, and those nodes
 * recover with time constants of 0.6 to 1.6 us. Fast-settle is therefore held high until
 * fast_end, as the logic does after power-down release.
-.param fast_end=45n
+.param fast_end=25n
 vpd pdsrc 0 dc 0
 rpd pdsrc pd 50
 vfast fastsrc 0 pwl(0 {vdd} {fast_end} {vdd} {fast_end+100p} 0)

@@ -79,7 +79,7 @@ Every whole-circuit bench holds the package (three VSS bond wires of 0.33 nH and
 | Bench | What it runs | Figures |
 |---|---|---|
 | function | whole circuit with the RTL of dubhe_ctrl, 64 codes at 112.5 MS/s with the carrier offset by 1/512, so that CLK walks across the carrier phase | errors: a missing, extra or partial gate pulse, or a second change within one code, per cell and carrier cycle |
-| pout | whole circuit at full code with the gate-level logic, settled start, 100 ns window | output and DC power, drain peak, drain efficiency, gate conduction, VDRV load, settling of the carrier over the window |
+| pout | whole circuit at full code with the gate-level logic, settled start, 44 ns window from 35 ns | output and DC power, drain peak, drain efficiency, gate conduction, VDRV load, settling of the carrier over the window |
 | inl | whole circuit with the RTL, the 8 binary and 15 thermometer codes, one clock each | INL against the best-fit line |
 | ripple18, ripple33 | whole circuit at code 64, 50 mV peak at 10 MHz on one rail, settled start | spur_dbc |
 | wakeup | whole circuit with the RTL, full code, power-down released at 5 ns, SETTLE at 64 clocks | time to within 0.5 dB of the final amplitude, and until the bias nodes are within 1 % |
@@ -94,7 +94,7 @@ Every whole-circuit bench holds the package (three VSS bond wires of 0.33 nH and
 | flow | the stock OpenROAD flow on dubhe_ctrl at the slow and fast corners with a 5 % derate | violations, setup and hold slack |
 | array (dpa_array.toml) | the drawn array alone with bench carriers and the 23 linearity codes on its decode lines | INL |
 
-The settled start of the constant-code benches (pout, ripple18, ripple33, stability and the model's transistor run) drives the decode lines from 50 ohm sources through the kit's line buffers, closes the fast-settle switches for 45 ns, and carries the VDRV load of the carriers in the operating point with a bench current that ramps out over the first carrier period (the note on the settled start). Without that current, VDRV sat 68 mV under the loop's level at tt and -40 C and crept through the window.
+The settled start of the constant-code benches (pout, ripple18, ripple33, stability and the model's transistor run) drives the decode lines from 50 ohm sources through the kit's line buffers, closes the fast-settle switches for 25 ns, and carries the VDRV load of the carriers in the operating point with a bench current that ramps out over the first carrier period (the note on the settled start). Without that current, VDRV sat 68 mV under the loop's level at tt and -40 C and crept through the window.
 
 The ripple rows measure one thing: the larger of the two sidebands at 0.9 GHz plus and minus 10 MHz at the 50 ohm load, against the carrier, with a 50 mV peak sine at 10 MHz on the board side of one rail's package wire. The window is one ripple period (100 ns from 55 ns), which holds a whole number of periods of the carrier and of both sidebands, so each tone is read by a quadrature mixer without leakage from the others. They say nothing about other spurs (such as those of the code clock), about ripple at other frequencies, or about both rails at once.
 

@@ -6,7 +6,11 @@ The whole circuit holds about 1850 transistors below the logic, and 1044 more wh
 
 The steady-state decks (pout, ripple18, ripple33) hold the step at 20 ps. A limit of 100 ps cut the points of pout by six, but its carrier amplitude then moved by 1 % and its phase by 10 mrad from one 20 ns block to the next, so those decks keep 20 ps.
 
-The function bench steps up to 50 ps, which gave the same result as 20 ps at tt (0 errors) in 17 % less CPU time.
+The pout window is 40 carrier periods (5 code clocks) from 35 ns, with the fast-settle switches opened at 25 ns, where it was 90 periods from 55 ns. At tt and 27 C the short window read 9.143 dBm, 48.95 mW and 4.655 V against 9.146 dBm, 48.97 mW and 4.655 V from the long one in CI, and 0.004 % and 0.013 mrad of settling. At ss and -40 C it read 7.242 dBm against 7.266, and at ff and -40 C 10.722 dBm and 5.245 V against 10.726 dBm and 5.245 V. Each run took about 330 CPU s against 750 to 910 s. With reltol tightened to 1e-3 the short window from 55 ns read 9.147 dBm against 9.146. These were `signoff sim signoff/dubhe_polar.toml pout --corner tt --at temp=27` (and `--corner ss,ff --at temp=-40`) on copies of commit 534ffa0 with the new deck. A step limit of 50 ps with the short window moved the power by 0.08 dB and the phase settling to 3.8 mrad, over its 3 mrad row, so the 20 ps limit stays.
+
+The ripple benches keep their window from 55 ns. A window from 35 ns read -68.4 dBc on VDD18 against -68.9 dBc, but -62.3 dBc on VDD33 against -64.2 dBc, so the earlier window was not taken.
+
+The function bench steps up to 50 ps, which gave the same result as 20 ps at tt (0 errors) in 17 % less CPU time. A limit of 100 ps saved nothing more (24 770 points against 25 297, 0 errors), because the carrier and clock edges set the step.
 
 The wake-up bench steps up to 50 ps as well. At tt it read 576.67 ns for both the wake-up and the bias settling, as the run with 20 ps did, in 1.97 against 2.81 CPU s per ns (`signoff sim signoff/dubhe_polar.toml wakeup --corner tt` on copies of commits 32eddaf and 5c0dcf5, which differ in no circuit and not in this deck).
 
