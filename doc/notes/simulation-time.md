@@ -18,6 +18,20 @@ The linearity bench keeps 20 ps. With 50 ps its INL at tt read 0.214 LSB against
 
 Device bypass stays off in every deck. With bypass=1 the high-impedance bias nodes drifted numerically under the carrier, and every steady-state figure sat on that ramp.
 
+## Runs with more Newton iterations
+
+Most runs take close to four Newton iterations a time point, but some take nearly twice as many, and they are the longest runs of CI. In the CI run of commit 6774ad2 these were the linearity bench at tt (7.05 a point against 3.80 and 4.20 at ss and ff), the wake-up bench at ff (7.20 against 4.10 and 4.67), the function bench at ff (6.61 against 4.40 and 4.81) and the stability bench at tt (11.85 against 3.11 and 3.56). The count is high from the first nanoseconds of such a run on, so it is not a late event in the run. The same deck at tt over its first 40 ns, run with plain `ngspice -b` in a copy of the CI run folder, gave:
+
+| Options | Points | Iterations a point | CPU s |
+|---|---|---|---|
+| as in CI (reltol 5e-3) | 2530 | 6.9 | 215 |
+| method=gear | 3696 | 10.0 | 451 |
+| reltol 1e-3 | 4886 | 9.8 | 576 |
+| rshunt=1e12 on every node | 2544 | 7.1 | 211 |
+| trtol=7 in place of 12 | 2530 | 6.9 | 168 |
+
+The run with trtol=7 placed exactly the same points with exactly the same iterations, so in this deck the step limit and the breakpoints set every step and the truncation error sets none. The extra iterations therefore come neither from trapezoidal ringing, nor from nodes that float between off devices, nor from steps that the error control stretches, and the cause is open.
+
 ## Runs of one CI
 
 The table is `tclsh scripts/bench_times.tcl build/signoff/dubhe_polar` on the CI run of commit 6774ad2 (the README's run). It sums the analysis time that ngspice reports in each run's logs. The decks of startup, units, mismatch and the array bench print no analysis time, and the logic and flow benches run no ngspice, so those are counted as runs without time.
