@@ -58,7 +58,7 @@ layout-picture: layout
 
 # Plots and results table of the datasheet, from the last whole sign-off run
 plots:
-	tclsh scripts/datasheet_plots.tcl build/signoff/dubhe_polar doc/plots
+	tclsh scripts/datasheet_plots.tcl build/signoff/dubhe_polar doc/plots build/signoff/dpa_array
 
 logic:
 	@mkdir -p build/logic
