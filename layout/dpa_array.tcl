@@ -117,6 +117,11 @@ proc template {bottom middle top widen nMax pMax} {
     return $slots
 }
 
+# Order places by their distance from a centre
+proc nearer {centre a b} {
+    return [expr {abs($a - $centre) < abs($b - $centre) ? -1 : (abs($a - $centre) > abs($b - $centre) ? 1 : 0)}]
+}
+
 proc slot_y {template channel net} {
     foreach slot [dict get $template $channel] {
         lassign $slot names y width
@@ -140,8 +145,9 @@ proc slot_width {template channel net} {
 # Draw one leaf cell
 # spec holds: p and n (one device or - per column), hv (a last nfet of its own
 # column), ties (pfet and nfet body nets), full (nets whose tracks reach both
-# edges), right (net and channel of a track that reaches the right edge), access
-# (m3 lines with their extent) and the template.
+# edges), join (nets that reach both edges on one m4 line only), right (net and
+# channel of a track that reaches the right edge), access (m3 lines with their
+# extent) and the template.
 proc leaf {cellname spec} {
     load $cellname
     set t [dict get $spec template]
@@ -149,6 +155,7 @@ proc leaf {cellname spec} {
     set pEdge [dict get $t pEdge]
     lassign [dict get $spec ties] pTie nTie
     set full [dict get $spec full]
+    set joined [expr {[dict exists $spec join] ? [dict get $spec join] : {}}]
     set right [expr {[dict exists $spec right] ? [dict get $spec right] : {}}]
 
     # Place the columns
@@ -346,21 +353,48 @@ proc leaf {cellname spec} {
     # Join the channels of a net with an m3 jumper over the devices
     # A jumper keeps clear of the vias of its own net, so that no via2 stands on a via1.
     set jumpers {}
-    dict for {net channels} $tracks {
+    set jumperOf [dict create]
+
+    # Place the jumpers of joined nets first, in their order, so that they sit nearest their vias
+    set order {}
+    foreach net $joined {
+        if {[dict exists $tracks $net]} {
+            lappend order $net
+        }
+    }
+    foreach net [dict keys $tracks] {
+        if {$net ni $joined} {
+            lappend order $net
+        }
+    }
+    foreach net $order {
+        set channels [dict get $tracks $net]
         if {[dict size $channels] < 2 || $net in $accessNets} continue
         set vias [concat {*}[dict values $channels]]
-        for {set k 0} {1} {incr k} {
-            set x [expr {0.5 + 0.05 * $k}]
-            if {$x > $rowEnd - 0.4} {
-                error "$cellname: no room for the jumper of $net"
-            }
+        set places {}
+        for {set k 0} {0.5 + 0.05 * $k <= $rowEnd - 0.4} {incr k} {
+            lappend places [expr {0.5 + 0.05 * $k}]
+        }
+
+        # Try a joined net's jumper from the middle of its vias outwards, to keep its tracks
+        # short, and keep it 1 um from other jumpers, to keep the coupling of the lines low
+        set pitch 0.7
+        if {$net in $joined} {
+            set centre [expr {([tcl::mathfunc::min {*}$vias] + [tcl::mathfunc::max {*}$vias]) / 2.0}]
+            set places [lsort -command [list nearer $centre] $places]
+            set pitch 1.4
+        }
+        foreach x $places {
             set clear 1
-            foreach other [concat $jumpers $vias] limit [concat [lmap j $jumpers {expr 0.7}] [lmap v $vias {expr 0.35}]] {
+            foreach other [concat $jumpers $vias] limit [concat [lmap j $jumpers {expr $pitch}] [lmap v $vias {expr 0.35}]] {
                 if {abs($x - $other) < $limit} {
                     set clear 0
                 }
             }
             if {$clear} break
+        }
+        if {!$clear} {
+            error "$cellname: no room for the jumper of $net"
         }
         lappend jumpers $x
         set ys {}
@@ -371,6 +405,7 @@ proc leaf {cellname spec} {
             dict set tracks $net $channel [concat $xs $x]
         }
         rect metal3 [expr {$x - 0.2}] [expr "min([join $ys ,]) - 0.2"] [expr {$x + 0.2}] [expr "max([join $ys ,]) + 0.2"]
+        dict set jumperOf $net [list $x [expr "min([join $ys ,])"] [expr "max([join $ys ,])"] $ys]
     }
     set x [expr {max($rowEnd, $hvRight) + 0.1}]
     set height [dict get $t height]
@@ -422,6 +457,41 @@ proc leaf {cellname spec} {
                 set x2 $width
             }
             rect metal2 $x1 [expr {$yt - $w / 2.0}] $x2 [expr {$yt + $w / 2.0}]
+        }
+    }
+
+    # Join the units on m4
+    # The lines stand evenly over the span that every jumper crosses, at least 1.5 um
+    # apart, so that the switching nets of a slice couple little to each other.
+    if {[llength $joined] > 0} {
+        set low 0
+        set high $height
+        foreach net $joined {
+            if {![dict exists $jumperOf $net]} {
+                error "$cellname: net $net has no jumper to join on m4"
+            }
+            lassign [dict get $jumperOf $net] x y1 y2
+            set low [expr {max($low, $y1 + 0.4)}]
+            set high [expr {min($high, $y2 - 0.4)}]
+        }
+        set step [expr {($high - $low) / [llength $joined]}]
+        if {$step < 1.5} {
+            error "$cellname: no room for the m4 lines of $joined between $low and $high"
+        }
+        set k 0
+        foreach net $joined {
+            lassign [dict get $jumperOf $net] x y1 y2 ys
+            set y [expr {round(($low + ($k + 0.5) * $step) * 20.0) / 20.0}]
+
+            # Keep the via3 off the via2 of its own jumper
+            foreach yv [lsort -real $ys] {
+                if {abs($y - $yv) < 0.4} {
+                    set y [expr {$yv + 0.4}]
+                }
+            }
+            via3 $x $y
+            rect metal4 0 [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+            incr k
         }
     }
 
@@ -516,29 +586,30 @@ set flop [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT} right {{enp m
     [list XMN10 $nfet 0.42 0.15 VSS sb shn] \
     [list XMN8 $nfet 0.84 0.15 s logb spd] \
     [list XMN12 $nfet 0.84 0.15 VSS s enp]] access {{ENS inset}}]
-set unit [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT enp enb en gn g dn gd gx dx d} p [list \
+set unit [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT enp gx dx d} join {gn g dn gd en enb} p [list \
     [list XMP13 $pfet 0.84 0.15 enb enp VDRV] \
     [list XMP21 $pfet 0.84 0.15 VDRV enb en] \
     [list XMP14 $pfet 0.84 0.15 VDRV LOG gn] \
     [list XMP15 $pfet 0.42 0.15 gn en VDRV] \
     [list XMP22 $pfet 0.42 0.15 VDRV gn g] \
-    [list XMP19 $pfet 0.84 0.15 VDRV LOG dn] \
-    [list XMP20 $pfet 0.42 0.15 dn enb VDRV] \
-    [list XMP23 $pfet 0.42 0.15 VDRV dn gd]] n [list \
+    - - \
+    [list XMP23 $pfet 0.42 0.15 gd dn VDRV] \
+    [list XMP20 $pfet 0.42 0.15 VDRV enb dn] \
+    [list XMP19 $pfet 0.84 0.15 dn LOG VDRV]] n [list \
     [list XMN13 $nfet 0.42 0.15 enb enp VSS] \
     [list XMN21 $nfet 0.42 0.15 VSS enb en] \
     [list XMN14 $nfet 0.42 0.15 gn LOG gx] \
     [list XMN15 $nfet 0.42 0.15 gx en VSS] \
     [list XMN22 $nfet 0.42 0.15 VSS gn g] \
-    [list XMN19 $nfet 0.42 0.15 dn LOG dx] \
-    [list XMN20 $nfet 0.42 0.15 dx enb VSS] \
-    [list XMN23 $nfet 0.42 0.15 VSS dn gd] \
+    [list XMN16 $nfet 0.42 0.3 d g VSS] \
     [list XMN17 $nfet 0.42 0.3 VSS gd VSS] \
-    [list XMN16 $nfet 0.42 0.3 VSS g d]] hv [list XMN18 $nhv 3 0.5 d VCAS OUT] access {}]
+    [list XMN23 $nfet 0.42 0.15 gd dn VSS] \
+    [list XMN20 $nfet 0.42 0.15 VSS enb dx] \
+    [list XMN19 $nfet 0.42 0.15 dx LOG dn]] hv [list XMN18 $nhv 3 0.5 d VCAS OUT] access {}]
 set cellTemplate [template \
-    {OUT VSS {enb logb} {en m} {gn mb} {g s} {dn sb} {gd enp} {mpd gx} {mhn dx} {spd d} shn} \
-    {enp {enb ENS} LOG {en logb} {gn m} {dn mb} {g s} {gd sb} VCAS} \
-    {VDRV {enb logb} {en m} {gn mb} {g s} {dn sb} {gd enp}} {OUT} 0.84 1.68]
+    {OUT VSS {enb logb} {en m} {gx mb} {dx s} {d sb} enp {mpd gn} {mhn g} {spd gd} {shn dn}} \
+    {enp {enb ENS} LOG {en logb} {gd m} {gn mb} {dn s} {g sb} VCAS} \
+    {VDRV {gn logb} {g m} {gd mb} {dn s} {en sb} {enb enp}} {OUT} 0.84 1.68]
 dict set flop template $cellTemplate
 dict set unit template $cellTemplate
 
