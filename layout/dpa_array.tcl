@@ -145,9 +145,9 @@ proc slot_width {template channel net} {
 # Draw one leaf cell
 # spec holds: p and n (one device or - per column), hv (a last nfet of its own
 # column), ties (pfet and nfet body nets), full (nets whose tracks reach both
-# edges), join (nets that reach both edges on one m4 line only), right (net and
-# channel of a track that reaches the right edge), access (m3 lines with their
-# extent) and the template.
+# edges), join (nets that reach both edges on one line only, with m4 or the channel
+# of that line), right (net and channel of a track that reaches the right edge),
+# access (m3 lines with their extent) and the template.
 proc leaf {cellname spec} {
     load $cellname
     set t [dict get $spec template]
@@ -155,7 +155,8 @@ proc leaf {cellname spec} {
     set pEdge [dict get $t pEdge]
     lassign [dict get $spec ties] pTie nTie
     set full [dict get $spec full]
-    set joined [expr {[dict exists $spec join] ? [dict get $spec join] : {}}]
+    set joinLines [expr {[dict exists $spec join] ? [dict get $spec join] : {}}]
+    set joined [lmap pair $joinLines {lindex $pair 0}]
     set right [expr {[dict exists $spec right] ? [dict get $spec right] : {}}]
 
     # Place the columns
@@ -377,17 +378,25 @@ proc leaf {cellname spec} {
         }
 
         # Try a joined net's jumper from the middle of its vias outwards, to keep its tracks
-        # short, and keep it 1 um from other jumpers, to keep the coupling of the lines low
+        # short, and keep it apart from other jumpers, to keep the coupling of the lines low
         set pitch 0.7
         if {$net in $joined} {
             set centre [expr {([tcl::mathfunc::min {*}$vias] + [tcl::mathfunc::max {*}$vias]) / 2.0}]
             set places [lsort -command [list nearer $centre] $places]
+        }
+        if {[list $net m4] in $joinLines} {
             set pitch 1.4
         }
         foreach x $places {
             set clear 1
-            foreach other [concat $jumpers $vias] limit [concat [lmap j $jumpers {expr $pitch}] [lmap v $vias {expr 0.35}]] {
-                if {abs($x - $other) < $limit} {
+            foreach jumper $jumpers {
+                lassign $jumper other otherPitch
+                if {abs($x - $other) < max($pitch, $otherPitch)} {
+                    set clear 0
+                }
+            }
+            foreach other $vias {
+                if {abs($x - $other) < 0.35} {
                     set clear 0
                 }
             }
@@ -396,7 +405,7 @@ proc leaf {cellname spec} {
         if {!$clear} {
             error "$cellname: no room for the jumper of $net"
         }
-        lappend jumpers $x
+        lappend jumpers [list $x $pitch]
         set ys {}
         dict for {channel xs} $channels {
             set yt [slot_y $t $channel $net]
@@ -456,17 +465,22 @@ proc leaf {cellname spec} {
             if {[list $net $channel] in $right} {
                 set x2 $width
             }
+            if {[list $net $channel] in $joinLines} {
+                set x1 0
+                set x2 $width
+            }
             rect metal2 $x1 [expr {$yt - $w / 2.0}] $x2 [expr {$yt + $w / 2.0}]
         }
     }
 
     # Join the units on m4
-    # The lines stand evenly over the span that every jumper crosses, at least 1.5 um
+    # The lines stand evenly over the span that every jumper crosses, at least 2 um
     # apart, so that the switching nets of a slice couple little to each other.
-    if {[llength $joined] > 0} {
+    set m4Nets [lmap pair $joinLines {expr {[lindex $pair 1] eq "m4" ? [lindex $pair 0] : [continue]}}]
+    if {[llength $m4Nets] > 0} {
         set low 0
         set high $height
-        foreach net $joined {
+        foreach net $m4Nets {
             if {![dict exists $jumperOf $net]} {
                 error "$cellname: net $net has no jumper to join on m4"
             }
@@ -474,12 +488,12 @@ proc leaf {cellname spec} {
             set low [expr {max($low, $y1 + 0.4)}]
             set high [expr {min($high, $y2 - 0.4)}]
         }
-        set step [expr {($high - $low) / [llength $joined]}]
-        if {$step < 1.5} {
-            error "$cellname: no room for the m4 lines of $joined between $low and $high"
+        set step [expr {($high - $low) / [llength $m4Nets]}]
+        if {$step < 2.0} {
+            error "$cellname: no room for the m4 lines of $m4Nets between $low and $high"
         }
         set k 0
-        foreach net $joined {
+        foreach net $m4Nets {
             lassign [dict get $jumperOf $net] x y1 y2 ys
             set y [expr {round(($low + ($k + 0.5) * $step) * 20.0) / 20.0}]
 
@@ -586,7 +600,7 @@ set flop [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT} right {{enp m
     [list XMN10 $nfet 0.42 0.15 VSS sb shn] \
     [list XMN8 $nfet 0.84 0.15 s logb spd] \
     [list XMN12 $nfet 0.84 0.15 VSS s enp]] access {{ENS inset}}]
-set unit [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT enp gx dx d} join {gn g dn gd en enb} p [list \
+set unit [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT enp gx dx d} join {{gn m4} {dn m4} {g m4} {gd m4} {en top} {enb top}} p [list \
     [list XMP13 $pfet 0.84 0.15 enb enp VDRV] \
     [list XMP21 $pfet 0.84 0.15 VDRV enb en] \
     [list XMP14 $pfet 0.84 0.15 VDRV LOG gn] \
