@@ -38,10 +38,15 @@ xbalun outp outn sup33 rfout 0 balun
 
 .tran 20p 230n
 .control
-save v(rfout)
+save v(rfout) i(vrail)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata array.txt v(rfout)
+
+* average rail current over six carrier periods of the last code (120)
+meas tran vdrv_avg avg i(vrail) from=219.9n to=226.5667n
+let vdrv_ma = -1000 * vdrv_avg
+echo "vdrv_ma = $&vdrv_ma"
 .endc
 .end
