@@ -32,9 +32,21 @@ The floorplan is 355 by 356 um, 0.127 mm2, against the 0.05 mm2 of the plan. The
 
 Every device is one generator cell with one finger and the size of its schematic device. The pfets stand in one row over an nfet row, and the nfet_g5v0d10v5 cascode closes the nfet row of the slice with its own guard ring. The other devices have no guard ring: a p+ strip below the nfets and an n+ strip above the pfets tie the bodies, through an mcon wherever a source on VSS or on the pfet rail crosses the strip.
 
-Each cell has three channels of m2 tracks: under the nfets for their drains and sources, between the rows for the gates, and above the pfets for their drains and sources. m1 stubs drop from the devices to the tracks, facing pads of one net in neighbouring devices are joined by an m1 bar, and a net that needs more than one channel is joined by an m3 jumper over the devices. The flip-flop and the unit slice share one template of track heights. The carrier, rail, ground, cascode and drain tracks therefore run through a whole row of cells, and all internal nets of a slice run through every slice of its cell. That makes the K units of a cell parallel devices, which is the form of m = units in the schematic.
+Each cell has three channels of m2 tracks: under the nfets for their drains and sources, between the rows for the gates, and above the pfets for their drains and sources. m1 stubs drop from the devices to the tracks, facing pads of one net in neighbouring devices are joined by an m1 bar, and a net that needs more than one channel is joined by an m3 jumper over the devices. The flip-flop and the unit slice share one template of track heights. The carrier, rail, ground, cascode and drain tracks and the enable from the flip-flop (enp) therefore run through a whole row of cells.
 
-The script stops with an error if a net has no track in a channel that it needs, if two nets share a track, if the gate stubs of a column would cross, or if a jumper finds no room. The P and N gate of every column carry the same net, so one m1 stub serves both.
+### Unit slice
+
+The K units of a cell must be parallel devices, which is the form of m = units in the schematic, so every internal net of a slice reaches both edges of the slice. It does so on one line only. Its other tracks are local: they end 0.2 um past the last via of the net, and the jumper of the net stands between its own vias. The lines are chosen by how often the net switches.
+
+| Net | Line that joins the units |
+|---|---|
+| gn, g, dn, gd | one m4 line each over the slice, 2.45 um apart, in the order gn, dn, g, gd |
+| en, enb | one track each in the top m2 channel, the two slots farthest from the pfets |
+| gx, dx, d | their one track in the bottom m2 channel |
+
+gn and g switch in every period while the unit is on, dn and gd while it is off. The m4 lines are therefore ordered so that the two lines of one chain never stand side by side, and the jumpers of the four nets keep 1.4 um from every other jumper. In the bottom and top channels the four nets take the slots nearest the devices, which shortens their jumpers. The columns are ordered so that each chain is compact: the enable inverters, the gating NAND of the gate and its inverter, the current source (XMN16) and its dummy (XMN17), then the dummy chain mirrored, so that its devices share their rail bars.
+
+The script stops with an error if a net has no track in a channel that it needs, if two nets share a track, if the gate stubs of a column would cross, if a jumper finds no room, or if the m4 lines would stand less than 2 um apart. The P and N gate of every column carry the same net, so one m1 stub serves both.
 
 ## Wiring of the array
 
@@ -44,7 +56,7 @@ The script stops with an error if a net has no track in a channel that it needs,
 | m1 | stubs and bars inside the cells |
 | m2 | tracks, and the extensions of the row tracks to the buses |
 | m3 | jumpers, access lines of the sites and flip-flops, decode lines, the shared site inputs and the vertical buses |
-| m4 | the horizontal wires of the array: decode to site, site output to both cells, the strap that joins the grounds, and a second layer over each drain bus |
+| m4 | the lines that join gn, g, dn and gd across the units of a cell, and the horizontal wires of the array: decode to site, site output to both cells, the strap that joins the grounds, and a second layer over each drain bus |
 
 OUTP and OUTN are buses of 5 um on m3 and m4, joined by via3 every 2 um, and each row reaches its bus on a 1 um m2 track. GCLK, PD and VDD18 run as m3 lines through both columns of sites and are joined above the rows on m4. The L sites take their LSB line as ROWF and have ROWS and COLN tied to VSS inside the site column.
 
@@ -63,17 +75,18 @@ OUTP and OUTN are buses of 5 um on m3 and m4, joined by via3 every 2 um, and eac
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no error |
-| LVS | match, 1107 nets |
+| LVS | match, 2052 devices, 27 ports and 1107 nets |
 | Area | 126 520 um2 |
+| Wiring capacitance | 21.66 pF |
 | Devices in the extracted netlist | 6194, or 2050 with parallel units merged |
 
-These come from `signoff run signoff/dpa_array.toml --only drc,lvs,pex` on commit 91f795d. Antenna and density rules are not run by that check.
+These come from `signoff run -j 1 signoff/dpa_array.toml --only drc,lvs,pex` on commit 0f6a4f6. Antenna and density rules are not run by that check. The capacitance of each net of a unit slice, and the array bench on the extraction, are in the note on the extracted array.
 
 The extracted netlist holds every unit as its own device: 6194 devices against 2052 instances in the schematic, where the units of a cell are one instance with m. scripts/merge_units.tcl writes the same netlist with each set of equal parallel devices as one device with m, which gives 2050 devices and keeps every capacitor. Only devices that agree in model, gate, body, size and the areas on each of their nets are merged, so the merged netlist simulates exactly the same circuit.
 
 ## Planted fault
 
-tests/faults/layout_lsb_drain_open.patch leaves the drain track of the one-unit N cell off the OUTN bus. `signoff run signoff/dpa_array.toml --only faults` reports it caught by lvs, with one nfet_g5v0d10v5 drain missing from OUTN.
+tests/faults/layout_lsb_drain_open.patch leaves the drain track of the one-unit N cell off the OUTN bus. `signoff run -j 1 signoff/dpa_array.toml --only faults` on commit 0f6a4f6, with the patch moved to the new line numbers of the script, reports it caught by lvs, with one nfet_g5v0d10v5 drain missing from OUTN (1108 nets in the layout against 1107).
 
 ## Building and checking
 
