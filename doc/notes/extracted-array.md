@@ -31,21 +31,21 @@ The slice reached this form in three steps, each measured on the one-unit cell o
 | chains side by side, switching nets in the slots nearest the devices (commit 759fbec) | 7.9 fF | 6.7 fF | 7.4 fF | 6.8 fF |
 | en and enb on the top channel, four m4 lines 2.45 um apart, jumpers 1.4 um apart both ways (commit 0f6a4f6) | 7.6 fF | 6.2 fF | 7.0 fF | 6.2 fF |
 
-In the first step most of the coupling was between jumpers of different nets at a pitch of 0.7 um. A pitch of 1.8 um for the jumpers of the switching nets was tried as well, and raised gd to 9.6 fF, because its jumper then found room only 6 um from its own devices.
+In the first step most of the coupling was between jumpers of different nets at a pitch of 0.7 um. A pitch of 1.8 um for the jumpers of the switching nets was tried as well. In the extraction of the slice alone it raised gd to 9.6 fF, because its jumper then found room only 6 um from its own devices.
 
 ## Array bench on the extraction
 
 `signoff sim signoff/dpa_array.toml array --corner tt` gave an output at every code, with the layout of commit 0f6a4f6 extracted by `make extracted` and the bench of commit 3fdbac6.
 
-| Figure | Extracted, tt | Extracted, tt, reltol 1e-3 | Extracted, ss | Schematic (`--schematic`), tt |
-|---|---|---|---|---|
-| array_inl | 0.4409 LSB, worst at code 0 | 0.4412 LSB | 1.915 LSB, worst at code 0 | 0.3656 LSB, worst at code 120 |
-| LSB amplitude (lsb_mv) | 2.972 mV | 2.973 mV | 1.039 mV | 6.884 mV |
-| VDRV current at code 120 (vdrv_ma) | 8.223 mA | 8.223 mA | 7.447 mA | 1.869 mA |
+| Figure | Extracted, tt | Extracted, tt, reltol 1e-3 | Extracted, ss | Extracted, ff | Schematic (`--schematic`), tt |
+|---|---|---|---|---|---|
+| array_inl | 0.4409 LSB, worst at code 0 | 0.4412 LSB | 1.915 LSB, worst at code 0 | 0.0643 LSB, worst at code 32 | 0.3656 LSB, worst at code 120 |
+| LSB amplitude (lsb_mv) | 2.972 mV | 2.973 mV | 1.039 mV | 4.490 mV | 6.884 mV |
+| VDRV current at code 120 (vdrv_ma) | 8.223 mA | 8.223 mA | 7.447 mA | 8.584 mA | 1.869 mA |
 
-The ss column comes from the same command with `--corner ss`. The reltol column is the deck that signoff wrote for the tt run, run again in ngspice with reltol 1e-3 in place of the bench's 2e-3 and read with `tclsh scripts/array_inl.tcl`. The bench prints vdrv_ma, the average current of the rail source over six carrier periods of code 120, the last code of the bench.
+The ss and ff columns come from the same command with `--corner ss` and `--corner ff`. The reltol column is the deck that signoff wrote for the tt run, run again in ngspice with reltol 1e-3 in place of the bench's 2e-3 and read with `tclsh scripts/array_inl.tcl`. The bench prints vdrv_ma, the average current of the rail source over six carrier periods of code 120, the last code of the bench.
 
-The array_inl row is met at tt and, with little margin, at ss. The LSB amplitude is 43 % of the schematic's, and the rail current is 4.4 times as high. A 16 ns ngspice run of the tt deck that signoff wrote, with LSB0, ROWS0 and COLN0 held high so that the one-unit cells and thermometer cell 0 are on, shows the cause. That run is a scratch run, not a bench of the project. In P cell 0 the NAND output gn crosses its half level 129 ps after LOG does and is below 0.13 V only after 270 ps. The gate g crosses its half level 331 ps after LOG, peaks at 1.63 V after about 500 ps, and falls as soon as gn rises again. The gate pulse is a triangle 0.29 ns wide at its half level, 26 % of the period. On the schematic the gate reaches VDRV 155 ps after LOG. Most of the extra rail current is the charge of the drawn switching nets. Two nets of about 7 fF in each of the 254 units, swung by 1.73 V at 0.9 GHz, take about 5.5 mA of the 6.35 mA.
+The array_inl row is met at every corner, with little margin at ss. The LSB amplitude is 43 % of the schematic's, and the rail current is 4.4 times as high. A 16 ns ngspice run of the tt deck that signoff wrote, with LSB0, ROWS0 and COLN0 held high so that the one-unit cells and thermometer cell 0 are on, shows the cause. That run is a scratch run, not a bench of the project. In P cell 0 the NAND output gn crosses its half level 129 ps after LOG does and is below 0.13 V only after 270 ps. The gate g crosses its half level 331 ps after LOG, peaks at 1.63 V after about 500 ps, and falls as soon as gn rises again. The gate pulse is a triangle 0.29 ns wide at its half level, 26 % of the period. On the schematic the gate reaches VDRV 155 ps after LOG. Most of the extra rail current is the charge of the drawn switching nets. Two nets of about 7 fF in each of the 254 units, swung by 1.73 V at 0.9 GHz, take about 5.5 mA of the 6.35 mA.
 
 ## Still open
 
