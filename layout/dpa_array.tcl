@@ -117,11 +117,6 @@ proc template {bottom middle top widen nMax pMax} {
     return $slots
 }
 
-# Order places by their distance from a centre
-proc nearer {centre a b} {
-    return [expr {abs($a - $centre) < abs($b - $centre) ? -1 : (abs($a - $centre) > abs($b - $centre) ? 1 : 0)}]
-}
-
 proc slot_y {template channel net} {
     foreach slot [dict get $template $channel] {
         lassign $slot names y width
@@ -378,11 +373,13 @@ proc leaf {cellname spec} {
         }
 
         # Try a joined net's jumper from the middle of its vias outwards, to keep its tracks
-        # short, and keep it apart from other jumpers, to keep the coupling of the lines low
+        # short. A net joined on m4 switches every period, so its jumper keeps 1.4 um from
+        # every other jumper.
         set pitch 0.7
         if {$net in $joined} {
             set centre [expr {([tcl::mathfunc::min {*}$vias] + [tcl::mathfunc::max {*}$vias]) / 2.0}]
-            set places [lsort -command [list nearer $centre] $places]
+            set distances [lmap x $places {list [expr {abs($x - $centre)}] $x}]
+            set places [lmap pair [lsort -real -index 0 $distances] {lindex $pair 1}]
         }
         if {[list $net m4] in $joinLines} {
             set pitch 1.4
@@ -476,7 +473,13 @@ proc leaf {cellname spec} {
     # Join the units on m4
     # The lines stand evenly over the span that every jumper crosses, at least 2 um
     # apart, so that the switching nets of a slice couple little to each other.
-    set m4Nets [lmap pair $joinLines {expr {[lindex $pair 1] eq "m4" ? [lindex $pair 0] : [continue]}}]
+    set m4Nets {}
+    foreach pair $joinLines {
+        lassign $pair net line
+        if {$line eq "m4"} {
+            lappend m4Nets $net
+        }
+    }
     if {[llength $m4Nets] > 0} {
         set low 0
         set high $height
@@ -600,6 +603,8 @@ set flop [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT} right {{enp m
     [list XMN10 $nfet 0.42 0.15 VSS sb shn] \
     [list XMN8 $nfet 0.84 0.15 s logb spd] \
     [list XMN12 $nfet 0.84 0.15 VSS s enp]] access {{ENS inset}}]
+# The columns of the slice keep each chain together, and the dummy chain is mirrored
+# so that its inverter stands next to the dummy load that it drives.
 set unit [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT enp gx dx d} join {{gn m4} {dn m4} {g m4} {gd m4} {en top} {enb top}} p [list \
     [list XMP13 $pfet 0.84 0.15 enb enp VDRV] \
     [list XMP21 $pfet 0.84 0.15 VDRV enb en] \
