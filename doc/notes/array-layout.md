@@ -80,13 +80,13 @@ OUTP and OUTN are buses of 5 um on m3 and m4, joined by via3 every 2 um, and eac
 | Wiring capacitance | 21.66 pF |
 | Devices in the extracted netlist | 6194, or 2050 with parallel units merged |
 
-These come from `signoff run -j 1 signoff/dpa_array.toml --only drc,lvs,pex` on commit 0f6a4f6. Antenna and density rules are not run by that check. The capacitance of each net of a unit slice, and the array bench on the extraction, are in the note on the extracted array.
+These come from `signoff run -j 1 signoff/dpa_array.toml --only drc,lvs,pex` on commit 0f6a4f6. Commit 7526b58 tidies the script, and every cell that it writes is the same as at 0f6a4f6 apart from its time stamp. Antenna and density rules are not run by that check. The capacitance of each net of a unit slice, and the array bench on the extraction, are in the note on the extracted array.
 
 The extracted netlist holds every unit as its own device: 6194 devices against 2052 instances in the schematic, where the units of a cell are one instance with m. scripts/merge_units.tcl writes the same netlist with each set of equal parallel devices as one device with m, which gives 2050 devices and keeps every capacitor. Only devices that agree in model, gate, body, size and the areas on each of their nets are merged, so the merged netlist simulates exactly the same circuit.
 
 ## Planted fault
 
-tests/faults/layout_lsb_drain_open.patch leaves the drain track of the one-unit N cell off the OUTN bus. `signoff run -j 1 signoff/dpa_array.toml --only faults` on commit 0f6a4f6, with the patch moved to the new line numbers of the script, reports it caught by lvs, with one nfet_g5v0d10v5 drain missing from OUTN (1108 nets in the layout against 1107).
+tests/faults/layout_lsb_drain_open.patch leaves the drain track of the one-unit N cell off the OUTN bus. `signoff run -j 1 signoff/dpa_array.toml --only faults` on commit 7526b58, with the patch moved to the new line numbers of the script, reports it caught by lvs, with one nfet_g5v0d10v5 drain missing from OUTN (1108 nets in the layout against 1107).
 
 ## Building and checking
 

@@ -43,10 +43,10 @@ In the first step most of the coupling was between jumpers of different nets at 
 | LSB amplitude (lsb_mv) | 2.972 mV | 2.973 mV | 1.039 mV | 4.490 mV | 6.884 mV |
 | VDRV current at code 120 (vdrv_ma) | 8.223 mA | 8.223 mA | 7.447 mA | 8.584 mA | 1.869 mA |
 
-The ss and ff columns come from the same command with `--corner ss` and `--corner ff`. The reltol column is the deck that signoff wrote for the tt run, run again in ngspice with reltol 1e-3 in place of the bench's 2e-3 and read with `tclsh scripts/array_inl.tcl`. The bench prints vdrv_ma, the average current of the rail source over six carrier periods of code 120, the last code of the bench.
+The ss and ff columns come from the same command with `--corner ss` and `--corner ff`. The reltol column is the deck that signoff wrote for the tt run, run again in ngspice with reltol 1e-3 in place of the bench's 2e-3 and read with `tclsh scripts/array_inl.tcl`. The ss deck, run the same way, gave 1.9156 LSB, 1.0389 mV and 7.447 mA against 1.9153 LSB, 1.0387 mV and 7.447 mA. The bench prints vdrv_ma, the average current of the rail source over six carrier periods of code 120, the last code of the bench.
 
 The array_inl row is met at every corner, with little margin at ss. The LSB amplitude is 43 % of the schematic's, and the rail current is 4.4 times as high. A 16 ns ngspice run of the tt deck that signoff wrote, with LSB0, ROWS0 and COLN0 held high so that the one-unit cells and thermometer cell 0 are on, shows the cause. That run is a scratch run, not a bench of the project. In P cell 0 the NAND output gn crosses its half level 129 ps after LOG does and is below 0.13 V only after 270 ps. The gate g crosses its half level 331 ps after LOG, peaks at 1.63 V after about 500 ps, and falls as soon as gn rises again. The gate pulse is a triangle 0.29 ns wide at its half level, 26 % of the period. On the schematic the gate reaches VDRV 155 ps after LOG. Most of the extra rail current is the charge of the drawn switching nets. Two nets of about 7 fF in each of the 254 units, swung by 1.73 V at 0.9 GHz, take about 5.5 mA of the 6.35 mA.
 
 ## Still open
 
-The drawn switching nets still carry two to three times their device load. The cell timing rows (equal gate delay across weights, conduction 35 to 40 %) are judged on the schematic only. In the scratch run the extracted gate pulse is 26 % of the period, below the conduction row, and its half-level delay after LOG is 331 ps in both the one-unit and the eight-unit cell. The rail current of the extracted array alone exceeds the 4.5 mA that the design gives all cell and driver logic. A shorter slice template, or a NAND and gate inverter sized for the drawn load within that current, is still needed. Until then the whole-circuit benches run on the schematic halves.
+The drawn switching nets still carry two to three times their device load. The cell timing rows (equal gate delay across weights, conduction 35 to 40 %) are judged on the schematic only. In the scratch run the extracted gate pulse is 26 % of the period, below the conduction row, and its half-level delay after LOG is 331 ps in both the one-unit and the eight-unit cell. The rail current of the extracted array alone exceeds the 4.5 mA that the design gives all cell and driver logic. A shorter slice template, or a NAND and gate inverter sized for the drawn load within that current, is still needed. Until then the whole-circuit benches run on the schematic halves, and signoff/pending holds the extracted whole-circuit rows. The array_inl row has left that list, because it is met on the extraction at every corner.
