@@ -63,12 +63,12 @@ A second reading of the plan found two more cases, both of which held.
      - Output power, INL and both ripple spurs are binding on the extracted layout, but every row sits in a configuration of kind models that simulates the schematic. Wiring in the drawn array that costs 0.8 dB would leave pout_full passing on the schematic.
      - serious
      - A configuration of kind analog for the drawn array, whose extracted netlist replaces the schematic in the pout, inl, ripple18 and ripple33 runs, held to the same limits and counted in the CPU budget.
-     - Not built yet: the array is not drawn. Listed in signoff/pending as array_layout and extracted_rows.
+     - signoff/dpa_array.toml signs the drawn array off on its extraction: DRC, LVS, and row array_inl (bench array, every corner), met. The whole-circuit rows still run on the schematic halves, because the extracted cells give 43 % of the schematic's LSB amplitude at tt with 8.2 mA of rail current. That is listed in signoff/pending as extracted_rows, with the note on the extracted array.
    * - 9
      - With SETTLE strapped to 16 or 32 clocks, READY rises at 142 or 284 ns, before the bias nodes have settled, and the fast-settle switches open with the nodes partly charged. The output is then wrong while READY is high.
      - serious
      - The port table of the README states that 64 (default) and 96 clocks are the straps for operation, and that 16 and 32 serve only simulations that start from a settled bias.
-     - Row wakeup at the 64-clock strap. The run at the 96-clock strap is not built yet and is listed in signoff/pending as wakeup_settle96.
+     - Row wakeup at the 64-clock strap. The 96-clock strap runs outside CI as `make wakeup-settle96` (861 ns at tt, the note on runs outside CI).
 
 The first whole circuit was read again after it landed, with its own benches rerun at single corners and its bias nodes plotted. That reading found ten more cases.
 
@@ -90,7 +90,7 @@ The first whole circuit was read again after it landed, with its own benches rer
      - The gate-drive delay depended on the cell's weight, so the binary currents led the thermometer currents.
      - serious
      - Every unit of a cell has its own NAND and inverter onto its current-source gate and onto its dummy gate, and its own enable inverters (dpa_cell).
-     - Rows cell_centre_spread and cell_width_spread (bench cell_timing with cells of 1, 2, 4 and 8 units on the real pre-driver, every corner).
+     - Rows cell_centre_spread and cell_width_spread (bench cell_timing with cells of 1, 2, 4 and 8 units on the real pre-driver, every corner), on the schematic. On the extraction the gate crosses its half level 331 ps after LOG in both the one-unit and the eight-unit cell, from a scratch run (the note on the extracted array).
    * - 12
      - The unit current was not a copy of the reference: the replica sat at Vds = Vgs and VDRV sat 38 to 145 mV above the replica's gate level.
      - serious
@@ -129,5 +129,5 @@ The first whole circuit was read again after it landed, with its own benches rer
    * - 19
      - A settling test on a ripple bench would read the ripple as a ramp.
      - minor
-     - Settling is judged in pout, which has no ripple and shares its start with the ripple benches.
+     - Settling is judged in pout, which has no ripple and shares its settled start (rail preload, fast-settle for 25 ns) with the ripple benches.
      - Rows pout_settled_amplitude and pout_settled_phase.

@@ -130,7 +130,7 @@ signoff/pending lists every row that is not met and every part that is not built
 
 - Output power at ss: 7.27 to 7.53 dBm against 8 dBm. The unit current spreads 1.49 times from ss to ff, and the drain limit at ff holds the balun ratio. Four attempts and the analysis are in the note on output power at the slow corner.
 - Full-scale spread under mismatch: 3.7 % sigma over mean against 1 %, set by the reference core's mirror and the three-unit replica.
-- The extracted array: no cell gate switches on the extraction, because the drawn gate nets of each unit slice carry about 19 fF that the gate-drive stage was not sized for (the note on the extracted array). The array's INL row and every extracted figure are open until the slice or its gate drive is redone.
+- The extracted array meets its own INL row at every corner (0.44, 1.92 and 0.06 LSB at tt, ss and ff from `signoff sim signoff/dpa_array.toml array` on the extraction of commit 0f6a4f6), but its cells are weaker than the schematic's. At tt the LSB amplitude is 2.97 mV against 6.88 mV and the rail current at code 120 is 8.2 mA against 1.9 mA, because the four switching nets of each unit slice still carry 6 to 8 fF of drawn wiring and the current-source gate pulse is a triangle 26 % of the period wide. The whole-circuit rows therefore stay on the schematic halves until the slice is shortened or the cell is sized for that load within the rail budget (the note on the extracted array).
 - dubhe_ctrl has no reset at power-on with PD low, so FAST after the supply ramp is not guaranteed.
 
 Two runs outside CI are recorded in the note on runs outside CI: the function bench with 50 ps added on the ROWF lines (0 errors at tt) and the wake-up at the 96-clock strap (861 ns at tt).
