@@ -1,4 +1,4 @@
-dubhe-polar cell timing: enable arrival swept across two carrier periods on a driven carrier line
+dubhe-polar cell timing: enable arrival swept across one carrier period on a driven carrier line
 
 .options num_threads=1 reltol=5e-3
 .param vdrv=1.65 vcas={0.75*vdd33}
@@ -37,7 +37,9 @@ rlog3 log2 log3 5
 clog3 log3 0 25f
 
 * Code clock and decoded enable. The enable toggles every clock, each edge 5 ps later in carrier
-* phase. The sites start in power-down so that every flip-flop starts from a known state.
+* phase, so the 500 ns after the settle time take each of the two edges through one whole carrier
+* period in 10 ps steps. The sites start in power-down so that every flip-flop starts from a known
+* state.
 vclk clksrc 0 pulse({vdd} 0 {clkper/2} 100p 100p {clkper/2-100p} {clkper})
 rclk clksrc clk 50
 vrow rowsrc 0 pulse(0 {vdd} {clkper/4} 100p 100p {clkper-100p} {2*clkper})
@@ -70,7 +72,7 @@ xload2 on log2 out vcas vdrv_cells 0 dpa_cell units=8 m=4
 xload3on on log3 out vcas vdrv_cells 0 dpa_cell units=8
 xload3off off log3 out vcas vdrv_cells 0 dpa_cell units=8
 
-.tran 20p 1.1u
+.tran 20p 600n
 .control
 set wr_singlescale
 set wr_vecnames

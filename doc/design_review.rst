@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A cell latch transparent while the early carrier tap is low reopens while the gating carrier is still high, so a turning-off cell loses the end of its pulse and a turning-on cell emits a runt.
      - serious
      - The cell stores its enable in a flip-flop clocked by the falling edge of its own LOG, with clocked inverters at both inputs, clocked full-strength feedback in both stages and a low-threshold master latch, so that it resolves at ss and -40 C (dpa_cell).
-     - Rows cell_pulse_shortest and cell_pulse_longest (bench cell_timing: enable arrival swept across two carrier periods in 5 ps steps on the real pre-driver, every corner), the function rows, and the planted fault tests/faults/cell_slave_clock.patch, which the row cell_pulse_typical (the same sweep at tt) catches. The flip-flop resolution bench (tests/resolution, outside CI) bisects the enable arrival to the capture point.
+     - Rows cell_pulse_shortest and cell_pulse_longest (bench cell_timing: enable arrival swept across one carrier period in 5 ps steps on the real pre-driver, every corner), the function rows, and the planted fault tests/faults/cell_slave_clock.patch, which the row cell_pulse_typical (the same sweep at tt) catches. The flip-flop resolution bench (tests/resolution, outside CI) bisects the enable arrival to the capture point.
    * - 2
      - The row-column decode glitches at a row handover (code 63 to 64), and a carrier-domain sample inside the dip drops a pulse.
      - serious

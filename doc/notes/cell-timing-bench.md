@@ -4,7 +4,7 @@
 
 The bench drives one half's carrier line from the real dpa_driver. Its input is a 0.9 GHz sine of 0 dBm available from 50 ohm. VDRV comes from a fixed 1.65 V source through 1 nH and 0.2 ohm with 50 pF of decoupling, which stands in for dpa_supply (about 1.65 V at tt). You can move it with `--at vdrv=1.8`. The line has the four sections of dpa_half. Cells of 8, 4, 2 and 1 units sit on the last section, as cells 14, L2, L1 and L0 do, each with its own dpa_site and 40 fF of enable wire. The other 14 thermometer cells load the line as one instance with m per row, enabled in rows 0 and 2 and disabled in row 1, and one enabled and one disabled cell in row 3.
 
-The code clock runs at two carrier periods plus 5 ps, and the decoded enable toggles on every clock. Each enable edge therefore lands 5 ps later in carrier phase than the one before, and the 1.1 us run sweeps both edges across two carrier periods. The sites start in power-down, so every flip-flop starts from a known state. The first 100 ns are left out of every figure.
+The code clock runs at two carrier periods plus 5 ps, and the decoded enable toggles on every clock. Each enable edge therefore lands 5 ps later in carrier phase than the one before. The run lasts 600 ns, and over the 500 ns after the first 100 ns each of the two edges steps through one whole carrier period in 10 ps (112 rising and 112 falling edges). The sites start in power-down, so every flip-flop starts from a known state. The first 100 ns are left out of every figure.
 
 ## Figures
 
@@ -36,5 +36,7 @@ The enable is high for less than a clock period, because the site's line driver 
 Both spreads stay below 0.002 ps at every corner. The two halves draw 4.27 mA from VDRV at tt, against a budget of 4.5 mA. The figures come from commit 7f7a979: `signoff sim signoff/dubhe_polar.toml cell_timing --corner tt,ss -j 2` for tt and ss, and `signoff sim tests/crossed/crossed.toml cell_timing --corner NAME` for the others, two corners at a time. VDRV stays at 1.65 V at every corner, so ff_hot_low differs from ff only in its logic supply. With VDRV at 1.8 V (`--corner tt --at vdrv=1.8`) the conduction reads 37.6 % and one half draws 2.38 mA, 4.75 mA for both halves.
 
 ## Run time and tolerances
+
+The run lasted 1100 ns up to commit 534ffa0, so that the edges swept two carrier periods. The second period added only phases within 1 ps of those of the first, and the figures of the first 600 ns of that record are those of the whole: at tt, 0.99431 against 0.99423 for the shortest pulse, 1.00676 against 1.00712 for the longest and 37.537 % against 37.541 % conduction (pulse_widths.tcl on the CI record of commit 6774ad2, cut at 600 ns). The 600 ns deck at tt (`signoff sim signoff/dubhe_polar.toml cell_timing --corner tt`) gave the same three figures and spreads below 0.001 ps, in 35 035 time points and 347 CPU seconds, against 64 216 points and 585 s for the CI run of 1100 ns. The same deck with tests/faults/cell_slave_clock.patch applied to a copy read 0.0338 for the shortest pulse and 4.59 ps of width spread, so row cell_pulse_typical still catches that fault.
 
 One run of 1100 ns took 480 to 670 CPU seconds, with two runs sharing a loaded machine, at reltol 5e-3 and about 64 000 time points. The step is set mostly by the 20 ps limit of the .tran card. With reltol 1e-3 the run at tt took 590 s and 65 700 time points and gave the same figures: 0.9943 against 0.9937 for the shortest pulse, 1.0070 against 1.0079 for the longest, 37.18 % against 37.21 % conduction, 2.137 mA for the rail in both, and spreads below 0.002 ps in both (`signoff sim` of the deck with reltol 1e-3 at tt, on the design of commit 0b0d9d5).
