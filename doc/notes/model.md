@@ -99,6 +99,10 @@ Both powers move by about 0.01 dB. The INL and DNL of the table move by 0.05 LSB
 
 The first staircase held each code for two periods. Its table at tt read a DNL of 0.49 LSB at reltol 5e-3 (`signoff sim` at tt) and 0.79 LSB at reltol 1e-3 (a plain ngspice run of the same deck with the header and cells of that corner). The step onto every thermometer code 8m read low and the step after it read high by about the same amount, growing with the code to -0.8 LSB at code 120. A code change dips VDRV by about 3 mV for one to two periods, and with gm/Id near 1.3 /V that moves every cell that is on by about 0.4 %, close to half an LSB at code 120. The measured second period still held part of that dip. Three periods a code cut the pattern to the figures above. The two runs agreed at code 127 within 0.002 dB and read an INL of 0.157 and 0.158 LSB.
 
+## Step limit of the staircase
+
+The staircase keeps the 20 ps step limit of its .tran card. With 40 ps it ran in 12 702 time points against 24 750, but every code of the table read about 1.2 % low and 0.04 rad late at tt, and the model's output at code 127 fell from 8.986 to 8.885 dBm. That moved agree_db from 0.161 to 0.262 dB, a third of its margin to row model_agreement, and evm_db from -50.30 to -49.82 dB (`signoff sim signoff/dubhe_polar.toml model --corner tt` with the 40 ps card, against the CI run of commit 6774ad2). The same record thinned to every other point read 0.06 % low at code 127, so the error is in the simulation and not in the measurement of the phasor.
+
 ## Planted fault
 
 tests/faults/half_thermometer_weight.patch gives thermometer cell 5 of dpa_half 7 units. The mismatch bench reads the weights from that netlist, and the model then reads a DNL of 1.00 LSB at code 48 on the nominal currents, against 0.0000 without the patch and a limit of 0.1 LSB (row weight_dnl). Its inl_lsb moves from 0.0000 to 0.52 LSB, within the 2 LSB of the INL row. Both figures are from `signoff sim signoff/dubhe_polar.toml mismatch --corner tt --samples 0`, once in the project and once in a patched copy after `make netlists`. The fault reruns one mismatch run of about 40 s.
