@@ -37,6 +37,6 @@ Both spreads stay below 0.002 ps at every corner. The two halves draw 4.27 mA fr
 
 ## Run time and tolerances
 
-The run lasted 1100 ns up to commit 534ffa0, so that the edges swept two carrier periods. The second period added only phases within 1 ps of those of the first, and the figures of the first 600 ns of that record are those of the whole: at tt, 0.99431 against 0.99423 for the shortest pulse, 1.00676 against 1.00712 for the longest and 37.537 % against 37.541 % conduction (pulse_widths.tcl on the CI record of commit 6774ad2, cut at 600 ns). The 600 ns deck at tt (`signoff sim signoff/dubhe_polar.toml cell_timing --corner tt`) gave the same three figures and spreads below 0.001 ps, in 35 035 time points and 347 CPU seconds, against 64 216 points and 585 s for the CI run of 1100 ns. The same deck with tests/faults/cell_slave_clock.patch applied to a copy read 0.0338 for the shortest pulse and 4.59 ps of width spread, so row cell_pulse_typical still catches that fault.
+The run lasted 1100 ns up to commit 534ffa0, so that the edges swept two carrier periods. The second period added only phases within 1 ps of those of the first, and the figures of the first 600 ns of that record are those of the whole: at tt, 0.99431 against 0.99423 for the shortest pulse, 1.00676 against 1.00712 for the longest and 37.537 % against 37.541 % conduction (pulse_widths.tcl on the CI record of commit 6774ad2, cut at 600 ns). The 600 ns deck at tt (`signoff sim signoff/dubhe_polar.toml cell_timing --corner tt`) gave the same three figures and spreads below 0.001 ps, in 35 035 time points and 347 CPU seconds, against 64 216 points and 585 s for the CI run of 1100 ns. The same deck with tests/faults/cell_slave_clock.patch applied to a copy read 0.0338 for the shortest pulse and 4.59 ps of width spread, so row cell_pulse_typical still catches that fault. With reltol 1e-3 the 600 ns deck at tt (a plain ngspice run of the deck that signoff wrote, with its start-up file) read 0.99365 for the shortest pulse, 1.00611 for the longest, 37.541 % conduction and spreads below 0.0001 ps, in 35 839 time points and 332 CPU seconds.
 
 One run of 1100 ns took 480 to 670 CPU seconds, with two runs sharing a loaded machine, at reltol 5e-3 and about 64 000 time points. The step is set mostly by the 20 ps limit of the .tran card. With reltol 1e-3 the run at tt took 590 s and 65 700 time points and gave the same figures: 0.9943 against 0.9937 for the shortest pulse, 1.0070 against 1.0079 for the longest, 37.18 % against 37.21 % conduction, 2.137 mA for the rail in both, and spreads below 0.002 ps in both (`signoff sim` of the deck with reltol 1e-3 at tt, on the design of commit 0b0d9d5).
