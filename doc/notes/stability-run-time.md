@@ -8,7 +8,7 @@ The same deck, run with `save all` under the start-up file that signoff writes, 
 
 No node rings in that stretch. Every saved node is smooth from point to point, and no node moves further there than in the other low phases of the clock, except the nodes that follow the clock edge itself. The stretch is a Newton convergence failure, not an error-control pile-up.
 
-The failure depends on the exact operating point. A plain ngspice run of the same deck and netlist without that start-up file found the operating point 1.1 mV away on the reference node of dpa_supply and 1.9 to 2.9 mV away on the self-bias nodes of the pre-drivers, all within reltol. That run converged through the same low phase at the 20 ps limit and took 4862 time points and 18 557 iterations (356 CPU s of transient), with an idle output of -74.109 dBm against -74.026 dBm. A second plain run, paused at 15 ns by a `stop when` and resumed, fell into the same kind of saw tooth right after the pause. The circuit at tt therefore sits near a state where Newton needs more than 10 iterations from the predicted point, and small changes of the starting state decide whether a run meets it.
+The failure depends on the exact operating point. A plain ngspice run of the same deck and netlist without that start-up file found the operating point 1.1 mV away on the reference node of dpa_supply and 1.9 to 2.9 mV away on the self-bias nodes of the pre-drivers, all within reltol. That run converged through the same low phase at the 20 ps limit and took 4862 time points and 18 557 iterations (356 CPU s of transient), with an idle output of -74.109 dBm against -74.026 dBm. A second plain run, paused at 15 ns by a `stop when` and resumed, fell into the same kind of saw tooth right after the pause. The circuit at tt therefore passes near a state in which Newton fails from the predicted point at steps of 8 ps and more, and small changes of the starting state decide whether a run meets it.
 
 The node or device that stops Newton was not found. The floating stack nodes of the gate-level flip-flops of dubhe_ctrl (for example x_119_, which swings 0.38 V above VDD18 in that phase) are candidates, because they sit on forward-biased junctions, but that was not shown.
 
