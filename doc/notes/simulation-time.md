@@ -30,7 +30,7 @@ Most runs take close to four Newton iterations a time point, but some take nearl
 | rshunt=1e12 on every node | 2544 | 7.1 | 211 |
 | trtol=7 in place of 12 | 2530 | 6.9 | 168 |
 
-The run with trtol=7 placed exactly the same points with exactly the same iterations, so in this deck the step limit and the breakpoints set every step and the truncation error sets none. The extra iterations therefore come neither from trapezoidal ringing, nor from nodes that float between off devices, nor from steps that the error control stretches, and the cause is open.
+The run with trtol=7 placed exactly the same points with exactly the same iterations, so in this deck the step limit and the breakpoints set every step and the truncation error sets none. The extra iterations therefore come neither from trapezoidal ringing, nor from nodes that float between off devices, nor from steps that the error control stretches, and the cause is open. In the stability bench at tt the time goes into one low phase of the code clock, where every step of 8 ps or more fails to converge, and a run that starts from an operating point a few millivolts away passes through it at full steps (the note on the stability run time). The linearity run at tt differs in kind: it places about as many points as the run at ss, but each takes twice the iterations.
 
 ## Runs of one CI
 
