@@ -119,8 +119,8 @@ The first whole circuit was read again after it landed, with its own benches rer
    * - 17
      - CI took 91 of its 120 minutes before extraction, mismatch and the model.
      - serious
-     - Constant-code benches start from a settled core driven through the line buffers, with the rail's load carried in the operating point, the wake-up bench steps up to 50 ps, both configurations are signed off at once, and every bench has a time-out that it fits. The runs start in the order of the locked rows, which the project cannot change, so the wake-up runs start after the output power, linearity and ripple runs.
-     - The CI time and the table of benches in README.md. The CI run of commit 6774ad2 took 97 minutes, over the 75 minutes of the plan, with no single run over 50 minutes.
+     - Constant-code benches start from a settled core driven through the line buffers, with the rail's load carried in the operating point, the output power window is 40 carrier periods, the cell timing sweep one carrier period, the wake-up bench steps up to 50 ps, both configurations are signed off at once, and every bench has a time-out that it fits. The runs start in the order of the locked rows, which the project cannot change, so the wake-up runs start after the output power, linearity and ripple runs.
+     - The CI time and the table of benches in README.md. The CI run of commit e6ec2dc took 72 minutes, within the 75 minutes of the plan, with no single run over 50 minutes (the longest 43 minutes).
    * - 18
      - The wake-up measure took its final value from the tail of its own run.
      - minor

@@ -46,31 +46,30 @@ The outputs see a differential load of 400 ohm, a ratio of 8 to the 50 ohm load 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 6774ad2, on the schematic netlists of the whole circuit (97 minutes on 8 cores). The whole-circuit benches run on the schematic halves: the drawn array is DRC and LVS clean, but its extraction switches no cell gate yet (below), so no row has an extracted figure. The datasheet (doc/datasheet.md) gives every row at every corner, with its plots. A figure that misses its limit is listed in signoff/pending with its reason.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit e6ec2dc (72 minutes on 8 cores). The whole-circuit benches run on the schematic netlists, with the schematic halves of the array. The drawn array's own INL row runs on its extraction, where it is met at every corner, but the extracted cells are weaker than the schematic's (below), so the whole-circuit rows have no extracted figure yet. The datasheet (doc/datasheet.md) gives every row at every corner, with its plots. A figure that misses its limit is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Function: missing, extra or partial pulses, second changes over 64 codes | 0 | 0 | 0 | 0 |
-| Output power at full code, -40 / 27 / 85 C | at least 8 dBm | 9.00 / 9.15 / 9.07 dBm | 7.27 / 7.53 / 7.46 dBm, not met | 10.73 / 10.73 / 10.69 dBm |
+| Output power at full code, -40 / 27 / 85 C | at least 8 dBm | 8.99 / 9.14 / 9.07 dBm | 7.24 / 7.51 / 7.45 dBm, not met | 10.72 / 10.74 / 10.70 dBm |
 | DC power at full code, both rails | at most 60 mW | 49.0 mW | | |
 | Drain peak at full code, -40 / 27 / 85 C | at most 5.5 V | | | 5.25 / 5.23 / 5.22 V |
 | Drain efficiency (stretch) | at least 30 % | 25.1 % | | |
 | Amplitude INL, 15 thermometer and 8 binary codes | at most 2 LSB | 0.16 LSB | 0.19 LSB | 0.43 LSB |
-| Spur from 50 mV, 10 MHz on VDD18, code 64 | at most -45 dBc | -68.9 dBc | -73.8 dBc | -73.4 dBc |
-| Spur from 50 mV, 10 MHz on VDD33, code 64 | at most -45 dBc | -64.2 dBc | -59.9 dBc | -65.1 dBc |
+| Spur from 50 mV, 10 MHz on VDD18, code 64 | at most -45 dBc | -70.3 dBc | -69.3 dBc | -74.6 dBc |
+| Spur from 50 mV, 10 MHz on VDD33, code 64 | at most -45 dBc | -64.4 dBc | -60.7 dBc | -65.1 dBc |
 | Wake-up to within 0.5 dB, SETTLE 64 clocks | at most 1000 ns | 576.7 ns | 576.7 ns | 575.6 ns |
 | Power-down current, both rails, 85 C | at most 20 uA | | | 3.05 uA |
-| Model against transistors at full code | at most 0.5 dB | 0.16 dB | 0.11 dB | 0.17 dB |
+| Model against transistors at full code | at most 0.5 dB | 0.16 dB | 0.08 dB | 0.18 dB |
 | EVM of 64-QAM, slow-corner tables (model) | at most -30 dB | | -54.1 dB | |
 | Follower peaking | at most 3 dB | 0 dB | 0 dB | 0 dB |
-| Output with the carriers removed | at most -40 dBm | -74.0 dBm | -74.7 dBm | -73.4 dBm |
+| Output with the carriers removed | at most -40 dBm | -74.0 dBm | -74.6 dBm | -73.4 dBm |
 | VDRV over VDD33 at 10 MHz | at most -45 dB | -46.8 dB | -48.1 dB | -45.6 dB |
 | Logic bench failures and unknown outputs, RTL and gates | 0 and 0 | 0 and 0 | | |
 | Flow: violations, setup and hold slack (slow and fast Liberty) | 0, at least 0 ns | 0, 0.269 ns, 0.104 ns | | |
 | INL across 30 mismatch samples (model), tt | at most 2 LSB | 0.28 LSB | | |
 | Full-scale current spread across the mismatch samples, tt | sigma/mean at most 0.01 | 0.037, not met | | |
-
-The logic bench also checks the model's output amplitude through the decoded lines since commit b187f06, after that run. `signoff sim signoff/dubhe_polar.toml logic --corner tt` on commit 34283b9, which holds the same bench, gave 0 failures and 0 unknown outputs.
+| INL of the drawn array alone, on its extraction (dpa_array.toml) | at most 2 LSB | 0.44 LSB | 1.92 LSB | 0.06 LSB |
 
 ## Benches
 
@@ -104,33 +103,33 @@ The ripple rows measure one thing: the larger of the two sidebands at 0.9 GHz pl
 
 | Bench | Simulated ns per run | Runs | CPU s, all runs | CPU s per run |
 |---|---|---|---|---|
-| pout | 155 | 10 | 8133 | 813 |
-| function | 723 | 3 | 6430 | 2143 |
-| inl | 363 | 3 | 4936 | 1645 |
-| wakeup | 640 | 3 | 4299 | 1433 |
-| model | 479 | 3 | 3218 | 1073 |
-| stability | 91 | 3 | 2597 | 866 |
-| cell_timing | 1100 | 3 | 1853 | 618 |
-| ripple33 | 155 | 3 | 1259 | 420 |
-| ripple18 | 155 | 3 | 1230 | 410 |
-| pdcurrent | 65 | 1 | 227 | 227 |
+| function | 723 | 3 | 6177 | 2059 |
+| inl | 363 | 3 | 5008 | 1669 |
+| pout | 79 | 10 | 4238 | 424 |
+| wakeup | 640 | 3 | 3895 | 1298 |
+| model | 479 | 3 | 2993 | 998 |
+| ripple33 | 155 | 3 | 1178 | 393 |
+| ripple18 | 155 | 3 | 1093 | 364 |
+| stability | 91 | 3 | 1084 | 361 |
+| cell_timing | 600 | 3 | 736 | 245 |
+| pdcurrent | 65 | 1 | 186 | 186 |
 | flow | none | 1 | not in the logs | |
 | logic | none | 1 | not in the logs | |
 | mismatch | none | 31 | not in the logs | |
 | startup | none | 3 | not in the logs | |
 | units | none | 3 | not in the logs | |
 
-The whole CI took 5841 s (97 minutes) on 8 cores, with the unit tests, the builds (netlists, logic, layout, extraction) and both sign-offs. signoff/dubhe_polar.toml spent 5054 s on its rows and 725 s on its three planted faults, which run after the rows, and signoff/dpa_array.toml ran beside it in 1421 s of rows and a minute each of DRC, LVS, extraction and its fault. That is over the 75 minutes that the plan allows. The longest single run was the function bench at ff with 2692 CPU s (45 minutes), under the 50-minute bound.
+The whole CI took 4322 s (72 minutes) on 8 cores, with the unit tests, the builds (netlists, logic, layout, extraction) and both sign-offs, within the 75 minutes of the plan. signoff/dubhe_polar.toml spent 3982 s on its rows and 291 s on its three planted faults, which run after the rows, and signoff/dpa_array.toml ran beside it in 1408 s of rows on the extraction and under a minute each of DRC, LVS, extraction and its fault. The longest single run was the function bench at ff with 2566 CPU s (43 minutes), under the 50-minute bound.
 
-The runs start in the order of the locked rows, so the wake-up, model and stability runs start only after the output power, linearity and ripple runs, and the three array runs take three cores for the first 24 minutes. Taken away since the last landing: the settle count of the constant-code benches, and 30 % of the wake-up bench (a 50 ps step limit that gave the same figures). Added: the model bench (3218 CPU s), the mismatch run, the flow, the extraction of the array and its three runs. The tt run of the stability bench took 1891 CPU s against 300 to 400 s at ss and ff, and its cause was not found.
+The runs start in the order of the locked rows, so the wake-up, model and stability runs start only after the output power, linearity and ripple runs, and the three array runs take three cores for the first 24 minutes. Taken away since the run before (commit 6774ad2, 97 minutes): half of each output power run (a window of 40 carrier periods from 35 ns in place of 90 from 55 ns, which gave the same figures within 0.03 dB) and 45 % of the cell timing bench (the enables swept across one carrier period in place of two). The stability run at tt, which took 1891 CPU s in that run, took 373 s in this one. Its stall depends on the exact operating point (the note on the stability run time). With the fast-settle switches released at 25 ns the tt run did not meet it, but nothing in the deck rules it out. Some runs still take twice the usual Newton iterations a time point (the linearity run at tt and the wake-up and function runs at ff), for a cause not yet found (the note on simulation time). The wake-up run at ff ended last, about 68 minutes into the sign-off.
 
 ## Open items
 
 signoff/pending lists every row that is not met and every part that is not built, and CI prints it. In short:
 
-- Output power at ss: 7.27 to 7.53 dBm against 8 dBm. The unit current spreads 1.49 times from ss to ff, and the drain limit at ff holds the balun ratio. Four attempts and the analysis are in the note on output power at the slow corner.
+- Output power at ss: 7.24 to 7.51 dBm against 8 dBm. The unit current spreads 1.49 times from ss to ff, and the drain limit at ff holds the balun ratio. Four attempts and the analysis are in the note on output power at the slow corner.
 - Full-scale spread under mismatch: 3.7 % sigma over mean against 1 %, set by the reference core's mirror and the three-unit replica.
-- The extracted array meets its own INL row at every corner (0.44, 1.92 and 0.06 LSB at tt, ss and ff from `signoff sim signoff/dpa_array.toml array` on the extraction of commit 0f6a4f6), but its cells are weaker than the schematic's. At tt the LSB amplitude is 2.97 mV against 6.88 mV and the rail current at code 120 is 8.2 mA against 1.9 mA, because the four switching nets of each unit slice still carry 6 to 8 fF of drawn wiring and the current-source gate pulse is a triangle 26 % of the period wide. The whole-circuit rows therefore stay on the schematic halves until the slice is shortened or the cell is sized for that load within the rail budget (the note on the extracted array).
+- The extracted array meets its own INL row at every corner (0.44, 1.92 and 0.06 LSB at tt, ss and ff in the CI run above), but its cells are weaker than the schematic's. At tt the LSB amplitude is 2.97 mV and the rail current at code 120 is 8.2 mA in that run, against 6.88 mV and 1.9 mA on the schematic (`signoff sim signoff/dpa_array.toml array --corner tt --schematic` with the bench of commit 3fdbac6), because the four switching nets of each unit slice still carry 6 to 8 fF of drawn wiring and the current-source gate pulse is a triangle 26 % of the period wide. The whole-circuit rows therefore stay on the schematic halves until the slice is shortened or the cell is sized for that load within the rail budget (the note on the extracted array).
 - dubhe_ctrl has no reset at power-on with PD low, so FAST after the supply ramp is not guaranteed.
 
 Two runs outside CI are recorded in the note on runs outside CI: the function bench with 50 ps added on the ROWF lines (0 errors at tt) and the wake-up at the 96-clock strap (861 ns at tt).

@@ -41,27 +41,27 @@ The balun must present about 400 ohm between OUTP and OUTN and feed VDD33 at its
 
 ## Results
 
-Every figure comes from one run, `.ci/run` on a clean clone of commit 6774ad2, through `signoff run signoff/dubhe_polar.toml`. The table below is written by `make plots` (scripts/datasheet_plots.tcl) from that run's values, one column per corner, with the output power and drain rows at -40, 27 and 85 C in that order. Netlist "schematic" means the schematic netlists of the whole circuit, and "configured" a logic run (Icarus or the OpenROAD flow). The model's figures are the rows evm and model_agreement, and the mismatch rows are composed by the model.
+Every figure comes from one run, `.ci/run` on a clean clone of commit e6ec2dc, through `signoff run signoff/dubhe_polar.toml` and `signoff run signoff/dpa_array.toml`. The table below is written by `make plots` (scripts/datasheet_plots.tcl) from that run's values, one column per corner, with the output power and drain rows at -40, 27 and 85 C in that order. Netlist "schematic" means the schematic netlists of the whole circuit, "layout" the capacitance extraction of the drawn array with its parallel units merged, and "configured" a logic run (Icarus or the OpenROAD flow). The model's figures are the rows evm and model_agreement, and the mismatch rows are composed by the model.
 
-No row has an extracted figure. The cell array is drawn, DRC and LVS clean, and extracted with capacitance, but on the extraction no cell gate switches (the note on the extracted array), so the array's own INL row and the extracted runs of the whole-circuit rows are open. The rows that are not met (pout_full at ss, fullscale_spread, and the stretch row drain_efficiency) are listed with their reasons in signoff/pending.
+Only the array's own INL row has an extracted figure. The extracted array meets it at every corner, but its cells give 2.97 mV a unit at tt in that run, with 8.2 mA of rail current, against 6.88 mV and 1.9 mA on the schematic (`signoff sim signoff/dpa_array.toml array --corner tt --schematic` with the bench of commit 3fdbac6), because the drawn switching nets of each unit slice still carry 6 to 8 fF (the note on the extracted array). The whole-circuit rows therefore run on the schematic halves, and their extracted runs are open. The rows that are not met (pout_full at ss, fullscale_spread, and the stretch row drain_efficiency) are listed with their reasons in signoff/pending.
 
 | Row | Netlist | tt | ss | ff |
 |---|---|---|---|---|
 | function_typical | schematic | 0 |  |  |
 | function | schematic | 0 | 0 | 0 |
-| pout_full (dBm) | schematic | 8.996 / 9.146 / 9.069 | 7.266 / 7.528 / 7.461 | 10.73 / 10.73 / 10.69 |
-| pdc_full (mW) | schematic | 48.97 |  |  |
+| pout_full (dBm) | schematic | 8.986 / 9.143 / 9.07 | 7.242 / 7.514 / 7.448 | 10.72 / 10.74 / 10.7 |
+| pdc_full (mW) | schematic | 48.95 |  |  |
 | inl (LSB) | schematic | 0.1623 | 0.192 | 0.4346 |
 | inl_mismatch (LSB) | schematic | 0.0737 to 0.2789 over 30 samples |  |  |
-| spur_vdd18 (dBc) | schematic | -68.85 | -73.84 | -73.42 |
-| spur_vdd33 (dBc) | schematic | -64.23 | -59.94 | -65.09 |
+| spur_vdd18 (dBc) | schematic | -70.33 | -69.28 | -74.64 |
+| spur_vdd33 (dBc) | schematic | -64.36 | -60.73 | -65.06 |
 | wakeup (ns) | schematic | 576.7 | 576.7 | 575.6 |
 | pd_current (uA) | schematic |  |  | 3.051 |
 | evm (dB) | schematic |  | -54.07 |  |
-| drain_peak (V) | schematic |  |  | 5.245 / 5.232 / 5.219 |
-| model_agreement (dB) | schematic | 0.1608 | 0.1077 | 0.1655 |
+| drain_peak (V) | schematic |  |  | 5.245 / 5.234 / 5.221 |
+| model_agreement (dB) | schematic | 0.1596 | 0.0838 | 0.1788 |
 | stability_follower (dB) | schematic | 0 | 0 | 0 |
-| stability_idle (dBm) | schematic | -74.03 | -74.71 | -73.4 |
+| stability_idle (dBm) | schematic | -73.96 | -74.61 | -73.42 |
 | startup (ns) | schematic | 576.7 | 575.6 | 575.6 |
 | logic_bench | configured | 0 |  |  |
 | logic_reset | configured | 0 |  |  |
@@ -69,13 +69,13 @@ No row has an extracted figure. The cell array is drawn, DRC and LVS clean, and 
 | flow_setup_slack (ns) | configured | 0.269 |  |  |
 | flow_hold_slack (ns) | configured | 0.1039 |  |  |
 | drain_efficiency (%) | schematic | 25.07 |  |  |
-| pout_settled_amplitude (%) | schematic | 0.0009049 / 0.002769 / 0.004512 | 0.007507 / 0.003706 / 0.009179 | 0.02214 / 0.0001302 / 0.009358 |
-| pout_settled_phase (mrad) | schematic | 0.5114 / 0.09844 / 0.03161 | 0.5751 / 0.1371 / 0.07555 | 0.4865 / 0.05977 / 0.06075 |
-| cell_pulse_shortest | schematic | 0.9942 | 0.9935 | 0.9955 |
-| cell_pulse_typical | schematic | 0.9942 |  |  |
+| pout_settled_amplitude (%) | schematic | 0.009666 / 0.004102 / 0.005373 | 0.02483 / 0.01157 / 0.0006486 | 0.00952 / 0.007543 / 0.01619 |
+| pout_settled_phase (mrad) | schematic | 0.04672 / 0.0129 / 0.04541 | 0.03213 / 0.03271 / 0.004497 | 0.1105 / 0.109 / 0.03663 |
+| cell_pulse_shortest | schematic | 0.9943 | 0.9936 | 0.9963 |
+| cell_pulse_typical | schematic | 0.9943 |  |  |
 | cell_pulse_longest | schematic | 1.007 | 1.007 | 1.008 |
-| cell_centre_spread (ps) | schematic | 1.119e-05 | 0.0001819 | 4.845e-05 |
-| cell_width_spread (ps) | schematic | 6.684e-05 | 0.0008283 | 7.131e-05 |
+| cell_centre_spread (ps) | schematic | 1.099e-05 | 1.621e-05 | 0.0001933 |
+| cell_width_spread (ps) | schematic | 0.0006067 | 8.944e-06 | 0.0002539 |
 | gate_duty (%) | schematic | 37.54 | 36.88 | 37.23 |
 | supply_rejection (dB) | schematic | -46.79 / -46.79 | -48.12 / -48.12 | -45.62 / -45.62 |
 | unit_ratio (%) | schematic | 0.09917 | 0.1981 | 0.05063 |
@@ -86,6 +86,7 @@ No row has an extracted figure. The cell array is drawn, DRC and LVS clean, and 
 | pd_drain (V) | schematic |  |  | 0.191 |
 | fullscale_spread | schematic | 0.03744 |  |  |
 | weight_dnl (LSB) | schematic | 0 |  |  |
+| array_inl (LSB) | layout | 0.4409 | 1.915 | 0.0643 |
 
 ## Plots
 
@@ -95,7 +96,7 @@ Each plot is written by `make plots` from the same run, and says what it shows i
 
 ![Output power](plots/pout.png)
 
-The slow corner misses the 8 dBm row by 0.5 to 0.7 dB. The note on output power at the slow corner gives the attempts and the analysis.
+The slow corner misses the 8 dBm row by 0.5 to 0.8 dB. The note on output power at the slow corner gives the attempts and the analysis.
 
 ### Linearity
 

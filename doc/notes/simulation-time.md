@@ -54,6 +54,23 @@ The table is `tclsh scripts/bench_times.tcl build/signoff/dubhe_polar` on the CI
 | startup | none | 3 | not in the logs | |
 | units | none | 3 | not in the logs | |
 
-The whole CI took 5841 s. With 34 200 CPU seconds of ngspice analysis in the logs above, 8 cores would need at least 71 minutes for those runs alone if they packed perfectly, so the 75 minutes of the plan cannot be met by the order of the runs. The largest shares are the ten pout runs (the rows at three temperatures and the DC power row at tt run separately, although the tt run at 27 C and the plain tt run hold the same conditions), the function bench (64 codes, up to 45 minutes at ff under full load) and the linearity bench.
+That run took 5841 s. With 34 200 CPU seconds of ngspice analysis in the logs above, 8 cores would need at least 71 minutes for those runs alone if they packed perfectly, so the 75 minutes of the plan cannot be met by the order of the runs. The largest shares are the ten pout runs (the rows at three temperatures and the DC power row at tt run separately, although the tt run at 27 C and the plain tt run hold the same conditions), the function bench (64 codes, up to 45 minutes at ff under full load) and the linearity bench.
+
+The CI run of commit e6ec2dc, with the shorter pout window and cell timing sweep, took 4322 s (72 minutes), and the same command on its logs gives:
+
+| Bench | Simulated ns per run | Runs | CPU s, all runs | CPU s per run |
+|---|---|---|---|---|
+| function | 723 | 3 | 6177 | 2059 |
+| inl | 363 | 3 | 5008 | 1669 |
+| pout | 79 | 10 | 4238 | 424 |
+| wakeup | 640 | 3 | 3895 | 1298 |
+| model | 479 | 3 | 2993 | 998 |
+| ripple33 | 155 | 3 | 1178 | 393 |
+| ripple18 | 155 | 3 | 1093 | 364 |
+| stability | 91 | 3 | 1084 | 361 |
+| cell_timing | 600 | 3 | 736 | 245 |
+| pdcurrent | 65 | 1 | 186 | 186 |
+
+That is 26 600 CPU seconds, or 55 minutes on 8 cores if the runs packed perfectly. The sign-off of the rows took 66 minutes, because the wake-up run at ff (1734 CPU s, with 7.2 Newton iterations a point) starts 37 minutes in and ends last.
 
 The CPU time per simulated ns rose with the load: pout took 658 and 663 s at ff and ss with a few other runs beside it (`signoff sim signoff/dubhe_polar.toml pout --corner ss,ff --at temp=-40` on commit 5c0dcf5), and 813 s on average in CI.
