@@ -14,6 +14,7 @@ dubhe-polar output power at full code, settled core with the gate-level logic be
 bcos mixc 0 v={v(rfout)*cos(2*3.14159265*fcarrier*time)}
 bsin mixs 0 v={v(rfout)*sin(2*3.14159265*fcarrier*time)}
 
+.csparam carrier={fcarrier}
 .tran 20p 79.45n
 .control
 save v(mixc) v(mixs) i(vsup18) i(vsup33) i(vfeed) v(outp) v(outn) v(sup33) v(sup18) v(vss)
@@ -22,9 +23,9 @@ run
 
 * Measure over 40 carrier periods and 5 code clocks from 35 ns
 let start = 35e-9
-let stop = start + 40/0.9e9
-let head = start + 18/0.9e9
-let tail = stop - 18/0.9e9
+let stop = start + 40/carrier
+let head = start + 18/carrier
+let tail = stop - 18/carrier
 meas tran inphase integ v(mixc) from=$&start to=$&stop
 meas tran quadrature integ v(mixs) from=$&start to=$&stop
 meas tran i18 avg i(vsup18) from=$&start to=$&stop

@@ -36,8 +36,9 @@ xloadnn switchn carrier 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd
 cswitchn switchn 0 1.5p
 .ends
 
-* power-on with PD low: supplies ramp from zero in 1 us. The settle counter is taken to start
-* from its reset state, so FAST is high until 32 code clocks after the ramp.
+* power-on with PD low: supplies ramp from zero in 1 us. The settle counter starts from its reset
+* state, which PD gives when it is high at any time while VDD18 is up, so FAST is high until 32
+* code clocks after the ramp.
 vpoweron33 poweron33 0 pwl(0 0 {ramp} {vdd33})
 vpoweron18 poweron18 0 pwl(0 0 {ramp} {vdd})
 vpoweronpd poweronpd 0 0

@@ -38,7 +38,7 @@ The driver rail VDRV comes from a cascoded nfet_03v3_nvt source follower on VDD3
 | READY | output | VDD18 | high once the settle count has ended |
 | OUTP, OUTN | output | RF | cascode drains, biased at VDD33 by the balun's DC feed |
 
-The bias nodes need about 400 ns to settle after power-down release, and the fast-settle switches are closed for the first half of the count. Strap SETTLE to 64 (the default) or 96 clocks in operation. The 16 and 32 clock straps raise READY before the bias has settled, and serve only simulations that start from a settled bias, such as the benches below.
+Hold PD high while VDD18 and VDD33 come up, and release it once both are within their ranges. PD is the only reset of dubhe_ctrl, so the settle count starts from a known state only after PD has been high with VDD18 up. After PD falls, the fast-settle switches are closed for the first half of the count, and with 32 clocks of that the bias nodes are within 1 % of their final values 191, 226 and 256 ns after the release at ff, tt and ss (startup bench, release case, CI run of commit e6ec2dc). Strap SETTLE to 64 (the default) or 96 clocks in operation. The 16 and 32 clock straps raise READY before the bias has settled, and serve only simulations that start from a settled bias, such as the benches below.
 
 ## Balun ratio
 
@@ -130,7 +130,6 @@ signoff/pending lists every row that is not met and every part that is not built
 - Output power at ss: 7.24 to 7.51 dBm against 8 dBm. The unit current spreads 1.49 times from ss to ff, and the drain limit at ff holds the balun ratio. Four attempts and the analysis are in the note on output power at the slow corner.
 - Full-scale spread under mismatch: 3.7 % sigma over mean against 1 %, set by the reference core's mirror and the three-unit replica.
 - The extracted array meets its own INL row at every corner (0.44, 1.92 and 0.06 LSB at tt, ss and ff in the CI run above), but its cells are weaker than the schematic's. At tt the LSB amplitude is 2.97 mV and the rail current at code 120 is 8.2 mA in that run, against 6.88 mV and 1.9 mA on the schematic (`signoff sim signoff/dpa_array.toml array --corner tt --schematic` with the bench of commit 3fdbac6), because the four switching nets of each unit slice still carry 6 to 8 fF of drawn wiring and the current-source gate pulse is a triangle 26 % of the period wide. The whole-circuit rows therefore stay on the schematic halves until the slice is shortened or the cell is sized for that load within the rail budget (the note on the extracted array).
-- dubhe_ctrl has no reset at power-on with PD low, so FAST after the supply ramp is not guaranteed.
 
 Two runs outside CI are recorded in the note on runs outside CI: the function bench with 50 ps added on the ROWF lines (0 errors at tt) and the wake-up at the 96-clock strap (861 ns at tt).
 

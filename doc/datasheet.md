@@ -35,7 +35,7 @@ The corners of the results are tt (1.80 V, 3.3 V, 27 C, typical resistors and ca
 
 ## Using the macro
 
-Hold PD high to power down. After PD falls, the settle counter holds every cell off for the strapped number of CLK periods and closes the fast-settle switches of the bias for the first half of that count. Strap SETTLE to 64 (the default) or 96 clocks in operation: the bias needs about 400 ns. READY rises when the count ends, and the code on CODE is then applied one clock later.
+Hold PD high to power down, and hold it high while VDD18 and VDD33 come up: PD is the only reset of the settle counter. After PD falls, the settle counter holds every cell off for the strapped number of CLK periods and closes the fast-settle switches of the bias for the first half of that count. Strap SETTLE to 64 (the default) or 96 clocks in operation: the bias settles within 191 to 256 ns of the release with 32 clocks of fast settling (startup bench, CI run of commit e6ec2dc). READY rises when the count ends, and the code on CODE is then applied one clock later.
 
 The balun must present about 400 ohm between OUTP and OUTN and feed VDD33 at its centre. That ratio keeps the cascode drains under 5.5 V peak at ff and -40 C with the +3 sigma full-scale gain of the mismatch run. A higher ratio gives more output at the slow corner and takes the drains over that limit.
 

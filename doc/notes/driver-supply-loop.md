@@ -41,6 +41,15 @@ The start-up bench ramps VDD33 and VDD18 from zero in 1 us with PD low, and in a
 
 The VDRV peak includes the carrier ripple of the switched load. The bias power is the VDD33 power of both blocks without the follower current. The same run at tt with reltol 1e-4 instead of 1e-3 (the deck from the signoff run folder, `ngspice -b`) gives 117.8 ns and 225.6 ns, and 1.415 mW.
 
+Both cases take FAST from the reset state of the settle counter. PD is the only reset of dubhe_ctrl, so the README and the datasheet ask you to hold PD high while the supplies come up. A scratch copy of the tt deck that `signoff sim signoff/dubhe_polar.toml startup --corner tt` wrote on commit 0d8643d, with FAST held low in the power-on case and the run taken to 8 us, shows what happens without that reset when the counter wakes with FAST low. VDRV then climbs by about 0.1 V/us.
+
+| Time after the ramp | 0 | 1 us | 3 us | 5 us | 7 us |
+|---|---|---|---|---|---|
+| VDRV | 0.10 V | 0.22 V | 0.44 V | 0.64 V | 0.82 V |
+| Reference current at the replica | 3 nA | 2 nA | 36 nA | 2.5 uA | 24 uA |
+
+The settled case reads 1.72 V and 340 uA, so without FAST the bias needs well over 7 us, against 117 ns with it.
+
 At the crossing ss_hot (`signoff sim tests/crossed/crossed.toml startup --corner ss_hot`) the release case does not settle: VDRV is 1.83 V when FAST opens against 1.92 V in the power-on case, the reference node then sits at 2.64 V, where the output mirror is in triode, and the follower gate creeps through RF at about 15 mV/us. The fast-settle loop is slower there because the unit's transconductance is lower at 85 C and the loop gain is 14 dB. The power-on case at ss_hot settles, with a VDRV peak of 1.985 V at the end of the ramp.
 
 ## Unit current
@@ -136,7 +145,6 @@ The scratch figures are end values of a units probe, the built ones are the unit
 - At ss and 85 C (crossing ss_hot) the release case leaves VDRV 4 % low when FAST opens and then creeps, so a wake-up at that corner would take microseconds. The wake-up row runs ss at -40 C only. The rejection at 10 MHz is -43.3 dB at ss_hot and -43.2 dB at ff_hot_low.
 - ff_hot_low (0.88 %) and ff_rhigh (0.52 %) miss the 0.5 % of unit_ratio for the reasons above. Both are crossings outside CI.
 - VDRV in the whole circuit (bypass off, tt) sits about 40 mV below its level in the units bench.
-- The power-on case relies on FAST from the reset state of the settle counter. With PD low at power-on the logic has no reset, so that state is not guaranteed.
 
 ## Attempts that were dropped
 A divider between VDD33 and VDRV for VCAS tracked the gate voltage that the cells need and kept VDRV at 1.905 V at ss and 85 C. Its fast-settle copy returned 0.7 mA into VDRV while FAST was high, so VDRV stepped down by 20 mV when FAST fell. Without the copy, VCAS would need a divider current near 200 uA into VDRV to settle in time, more than a pre-driver takes without a carrier (28 uA at ss and -40 C in a scratch operating point), so VDRV would rise with the carrier removed.
