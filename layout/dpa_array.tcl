@@ -18,6 +18,14 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Land a via1 on a track, with a pad of m2 where the track is narrower than the via
+proc track_via {x y width} {
+    via1 $x $y
+    if {$width < 0.26} {
+        rect metal2 [expr {$x - 0.165}] [expr {$y - 0.13}] [expr {$x + 0.165}] [expr {$y + 0.13}]
+    }
+}
+
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
@@ -142,7 +150,9 @@ proc slot_width {template channel net} {
 # column), ties (pfet and nfet body nets), full (nets whose tracks reach both
 # edges), join (nets that reach both edges on one line only, with m4 or the channel
 # of that line), right (net and channel of a track that reaches the right edge),
-# access (m3 lines with their extent) and the template.
+# straps (nets whose pads reach the middle channel on m1), jogs (strap nets whose
+# gate is joined to the strap by m1 at the height of its slot), access (m3 lines
+# with their extent) and the template.
 proc leaf {cellname spec} {
     load $cellname
     set t [dict get $spec template]
@@ -153,6 +163,8 @@ proc leaf {cellname spec} {
     set joinLines [expr {[dict exists $spec join] ? [dict get $spec join] : {}}]
     set joined [lmap pair $joinLines {lindex $pair 0}]
     set right [expr {[dict exists $spec right] ? [dict get $spec right] : {}}]
+    set straps [expr {[dict exists $spec straps] ? [dict get $spec straps] : {}}]
+    set jogs [expr {[dict exists $spec jogs] ? [dict get $spec jogs] : {}}]
 
     # Place the columns
     set columns [expr {max([llength [dict get $spec p]], [llength [dict get $spec n]])}]
@@ -237,7 +249,14 @@ proc leaf {cellname spec} {
     set uses [dict create]
     foreach pad $groups {
         lassign $pad row c xp net
-        dict lappend uses $net [expr {$row eq "p" ? "top" : "bottom"}]
+        if {$net in $straps} {
+            dict lappend uses $net middle
+            if {$row eq "n" && [list $net bottom] in $joinLines} {
+                dict lappend uses $net bottom
+            }
+        } else {
+            dict lappend uses $net [expr {$row eq "p" ? "top" : "bottom"}]
+        }
     }
     foreach gate $gates {
         dict lappend uses [lindex $gate 3] middle
@@ -286,6 +305,7 @@ proc leaf {cellname spec} {
     set taken [dict create]
     dict for {net channels} $tracks {
         foreach channel [dict keys $channels] {
+            if {$net in $jogs && $channel eq "middle"} continue
             set key "$channel [slot_y $t $channel $net]"
             if {[dict exists $taken $key]} {
                 error "$cellname: nets $net and [dict get $taken $key] share a slot in the $channel channel"
@@ -295,10 +315,59 @@ proc leaf {cellname spec} {
     }
 
     # Draw the stubs from pads and gates to their tracks
+    # A strap runs in the middle of the gap on the side of the pad away from the gate,
+    # and only one net may strap through each gap between columns.
     set tieDone 0
+    set strapGaps [dict create]
+    set strapX [dict create]
     foreach pad $groups {
         lassign $pad row c xp net w
         if {![dict exists $tracks $net]} continue
+        if {$net in $straps} {
+            set side [expr {$xp < [lindex $centres $c] ? -1 : 1}]
+            set gap [expr {$c + ($side > 0 ? 1 : 0)}]
+            if {[dict exists $strapGaps $gap] && [dict get $strapGaps $gap] ne $net} {
+                error "$cellname: straps of $net and [dict get $strapGaps $gap] share gap $gap"
+            }
+            dict set strapGaps $gap $net
+            set xs [expr {$xp + $side * 0.28}]
+            set xv $xs
+            set yt [slot_y $t middle $net]
+            dict lappend strapX $net $xs
+
+            # Join the pad to the gate of the next column at the height of its gate contact
+            # where that gate carries the net through the middle channel already
+            set next [expr {$c + $side}]
+            set bridge [lsearch -inline [lsearch -all -inline -index 0 $gates $row] [list $row $next * $net *]]
+            if {$bridge ne "" && [lsearch -inline [lsearch -all -inline -index 0 $gates [expr {$row eq "p" ? "n" : "p"}]] [list * $next * $net *]] ne ""} {
+                set xo [lindex $centres $next]
+                if {$row eq "p"} {
+                    rect metal1 [expr {$xs - 0.07}] [expr {$pEdge - 0.52}] [expr {$xs + 0.07}] [expr {$pEdge + 0.31}]
+                    rect metal1 $xp [expr {$pEdge - 0.085}] [expr {$xs + $side * 0.07}] [expr {$pEdge + 0.31}]
+                    rect metal1 [expr {min($xs, $xo)}] [expr {$pEdge - 0.52}] [expr {max($xs, $xo)}] [expr {$pEdge - 0.29}]
+                } else {
+                    rect metal1 [expr {$xs - 0.07}] [expr {$nEdge + 0.05}] [expr {$xs + 0.07}] [expr {$nEdge + $w + 0.39}]
+                    rect metal1 $xp [expr {$nEdge + 0.05}] [expr {$xs + $side * 0.07}] [expr {$nEdge + $w}]
+                    rect metal1 [expr {min($xs, $xo)}] [expr {$nEdge + $w + 0.16}] [expr {max($xs, $xo)}] [expr {$nEdge + $w + 0.39}]
+                }
+                continue
+            }
+            if {$row eq "p"} {
+                rect metal1 [expr {$xs - 0.07}] [expr {$yt - 0.18}] [expr {$xs + 0.07}] [expr {$pEdge + 0.31}]
+                rect metal1 $xp [expr {$pEdge - 0.085}] [expr {$xs + $side * 0.07}] [expr {$pEdge + 0.31}]
+            } else {
+                rect metal1 [expr {$xs - 0.07}] [expr {$nEdge + 0.05}] [expr {$xs + 0.07}] [expr {$yt + 0.18}]
+                rect metal1 $xp [expr {$nEdge + 0.05}] [expr {$xs + $side * 0.07}] [expr {$nEdge + $w}]
+            }
+            set existing [expr {[dict exists $tracks $net middle] ? [dict get $tracks $net middle] : {}}]
+            if {$net ni $jogs && $xv ni $existing} {
+                track_via $xv $yt [slot_width $t middle $net]
+                dict set tracks $net middle [concat $existing $xv]
+            }
+
+            # Reach a join line in the bottom channel from the nfet pad as well
+            if {$row ne "n" || [list $net bottom] ni $joinLines} continue
+        }
         if {$row eq "p"} {
             set yt [slot_y $t top $net]
             rect metal1 [expr {$xp - 0.13}] [expr {$pEdge + 0.05}] [expr {$xp + 0.13}] [expr {$yt + 0.18}]
@@ -306,7 +375,7 @@ proc leaf {cellname spec} {
                 mcon $xp [expr {[lindex [dict get $t ntap] 0] + 0.205}]
                 incr tieDone
             }
-            via1 $xp $yt
+            track_via $xp $yt [slot_width $t top $net]
             dict set tracks $net top [concat [dict get $tracks $net top] $xp]
         } else {
             set yt [slot_y $t bottom $net]
@@ -316,7 +385,7 @@ proc leaf {cellname spec} {
                 mcon $xp [expr {[lindex [dict get $t ptap] 0] + 0.205}]
                 incr tieDone
             }
-            via1 $xp $yt
+            track_via $xp $yt [slot_width $t bottom $net]
             dict set tracks $net bottom [concat [dict get $tracks $net bottom] $xp]
         }
     }
@@ -339,9 +408,14 @@ proc leaf {cellname spec} {
         } else {
             rect metal1 [expr {$xc - 0.13}] [expr {$yt - 0.18}] [expr {$xc + 0.13}] [expr {$pEdge - 0.255}]
         }
+        if {$net in $jogs} {
+            set xs [lindex [lsort -real -index 0 [lmap x [dict get $strapX $net] {list [expr {abs($x - $xc)}] $x}]] 0 1]
+            rect metal1 [expr {min($xs, $xc) - 0.07}] [expr {$yt - 0.13}] [expr {max($xs, $xc) + 0.07}] [expr {$yt + 0.13}]
+            continue
+        }
         set existing [expr {[dict exists $tracks $net middle] ? [dict get $tracks $net middle] : {}}]
         if {$xc ni $existing} {
-            via1 $xc $yt
+            track_via $xc $yt [slot_width $t middle $net]
             dict set tracks $net middle [concat $existing $xc]
         }
     }
@@ -365,7 +439,7 @@ proc leaf {cellname spec} {
     }
     foreach net $order {
         set channels [dict get $tracks $net]
-        if {[dict size $channels] < 2 || $net in $accessNets} continue
+        if {[dict size $channels] < 2 || $net in $accessNets || $net in $straps} continue
         set vias [concat {*}[dict values $channels]]
         set places {}
         for {set k 0} {0.5 + 0.05 * $k <= $rowEnd - 0.4} {incr k} {
@@ -448,6 +522,7 @@ proc leaf {cellname spec} {
     # Draw the tracks
     dict for {net channels} $tracks {
         dict for {channel xs} $channels {
+            if {$net in $jogs && $channel eq "middle"} continue
             set yt [slot_y $t $channel $net]
             set w [slot_width $t $channel $net]
             if {$xs eq ""} {
@@ -604,33 +679,53 @@ set flop [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT} right {{enp m
     [list XMN8 $nfet 0.84 0.15 s logb spd] \
     [list XMN12 $nfet 0.84 0.15 VSS s enp]] access {{ENS inset}}]
 # The columns of the slice keep each chain together, and the dummy chain is mirrored
-# so that its inverter stands next to the dummy load that it drives.
-set unit [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT enp gx dx d} join {{gn m4} {dn m4} {g m4} {gd m4} {en top} {enb top}} p [list \
+# so that its inverter stands next to the dummy load that it drives. The outputs of
+# both NANDs and both inverters face each other across one gap, where one m1 strap
+# joins the pfet and nfet drains.
+set unit [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT enp gx dx d} straps {gn g dn gd} jogs gd \
+    join {{gn middle} {dn middle} {g middle} {gd bottom} {en top} {enb top}} p [list \
     [list XMP13 $pfet 0.84 0.15 enb enp VDRV] \
     [list XMP21 $pfet 0.84 0.15 VDRV enb en] \
+    [list XMP15 $pfet 0.42 0.15 VDRV en gn] \
     [list XMP14 $pfet 0.84 0.15 VDRV LOG gn] \
-    [list XMP15 $pfet 0.42 0.15 gn en VDRV] \
     [list XMP22 $pfet 0.42 0.15 VDRV gn g] \
     - - \
     [list XMP23 $pfet 0.42 0.15 gd dn VDRV] \
-    [list XMP20 $pfet 0.42 0.15 VDRV enb dn] \
-    [list XMP19 $pfet 0.84 0.15 dn LOG VDRV]] n [list \
+    [list XMP19 $pfet 0.84 0.15 dn LOG VDRV] \
+    [list XMP20 $pfet 0.42 0.15 VDRV enb dn]] n [list \
     [list XMN13 $nfet 0.42 0.15 enb enp VSS] \
     [list XMN21 $nfet 0.42 0.15 VSS enb en] \
-    [list XMN14 $nfet 0.42 0.15 gn LOG gx] \
-    [list XMN15 $nfet 0.42 0.15 gx en VSS] \
+    [list XMN15 $nfet 0.42 0.15 VSS en gx] \
+    [list XMN14 $nfet 0.42 0.15 gx LOG gn] \
     [list XMN22 $nfet 0.42 0.15 VSS gn g] \
     [list XMN16 $nfet 0.42 0.3 d g VSS] \
     [list XMN17 $nfet 0.42 0.3 VSS gd VSS] \
     [list XMN23 $nfet 0.42 0.15 gd dn VSS] \
-    [list XMN20 $nfet 0.42 0.15 VSS enb dx] \
-    [list XMN19 $nfet 0.42 0.15 dx LOG dn]] hv [list XMN18 $nhv 3 0.5 d VCAS OUT] access {}]
+    [list XMN19 $nfet 0.42 0.15 dn LOG dx] \
+    [list XMN20 $nfet 0.42 0.15 dx enb VSS]] hv [list XMN18 $nhv 3 0.5 d VCAS OUT] access {}]
 set cellTemplate [template \
     {OUT VSS {enb logb} {en m} {gx mb} {dx s} {d sb} enp {mpd gn} {mhn g} {spd gd} {shn dn}} \
     {enp {enb ENS} LOG {en logb} {gd m} {gn mb} {dn s} {g sb} VCAS} \
     {VDRV {gn logb} {g m} {gd mb} {dn s} {en sb} {enb enp}} {OUT} 0.84 1.68]
 dict set flop template $cellTemplate
-dict set unit template $cellTemplate
+
+# Give the slice its own channels
+# The row tracks keep the heights of the flip-flop. The local en track moves below
+# enp, so that g, which switches with LOG, can join the units on the line next to
+# LOG. dn and gn follow at about 0.6 um spacing, and gd joins on the bottom channel,
+# about 1.2 um from its neighbours. The jog of gd stands below enp.
+set unitTemplate $cellTemplate
+set middle [lrange [dict get $cellTemplate middle] 0 2]
+lappend middle {en 8.4 0.3} {gd 8.4 0.14}
+foreach {net y} {g 10.23 dn 10.95 gn 11.7} {
+    lappend middle [list $net $y 0.14]
+}
+lappend middle [lindex [dict get $cellTemplate middle] end]
+dict set unitTemplate middle $middle
+set bottom [lrange [dict get $cellTemplate bottom] 0 7]
+lappend bottom {gd 5.3 0.14}
+dict set unitTemplate bottom $bottom
+dict set unit template $unitTemplate
 
 # Draw the leaves
 set siteLeaf [leaf dpa_site $site]
