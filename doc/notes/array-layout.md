@@ -19,7 +19,7 @@ The rows hold, from the bottom up:
 
 Thermometer cells turn on in the order 0, 1, 2 and so on, so the cells that are on at any code stand in pairs about row 9, with at most one cell left without its partner. A linear gradient along the column therefore adds at most the offset of that one cell, where cells placed in order would add the offsets of up to seven. Every thermometer cell spans the same columns of its half, so a gradient along the rows moves all of them alike. The units of one cell stand side by side in its row. The decode itself is unchanged: cell k still takes ROWF[k/4], ROWS[k/4] and COLN[k mod 4] through its site.
 
-The floorplan is 355 by 356 um, 0.127 mm2, against the 0.05 mm2 of the plan. The 254 unit slices take 0.074 mm2 of it, most of that in their routing channels. A denser slice is open.
+The floorplan is 355 by 356 um, 0.127 mm2, against the 0.05 mm2 of the plan. The 254 unit slices take 0.074 mm2 of it. The slice keeps the 19.43 um height of the flip-flop, and its 15.04 um width is set by the ten device columns and the cascode with its guard ring, so a smaller area needs a slice that places the cascode differently.
 
 ## Leaf cells
 
@@ -32,21 +32,25 @@ The floorplan is 355 by 356 um, 0.127 mm2, against the 0.05 mm2 of the plan. The
 
 Every device is one generator cell with one finger and the size of its schematic device. The pfets stand in one row over an nfet row, and the nfet_g5v0d10v5 cascode closes the nfet row of the slice with its own guard ring. The other devices have no guard ring: a p+ strip below the nfets and an n+ strip above the pfets tie the bodies, through an mcon wherever a source on VSS or on the pfet rail crosses the strip.
 
-Each cell has three channels of m2 tracks: under the nfets for their drains and sources, between the rows for the gates, and above the pfets for their drains and sources. m1 stubs drop from the devices to the tracks, facing pads of one net in neighbouring devices are joined by an m1 bar, and a net that needs more than one channel is joined by an m3 jumper over the devices. The flip-flop and the unit slice share one template of track heights. The carrier, rail, ground, cascode and drain tracks and the enable from the flip-flop (enp) therefore run through a whole row of cells.
+Each cell has three channels of m2 tracks: under the nfets for their drains and sources, between the rows for the gates, and above the pfets for their drains and sources. m1 stubs drop from the devices to the tracks, facing pads of one net in neighbouring devices are joined by an m1 bar, and a net that needs more than one channel is joined by an m3 jumper over the devices. The carrier, rail, ground, cascode and drain tracks and the enable from the flip-flop (enp) run through a whole row of cells at the same heights in the flip-flop and in the unit slice. The slice has its own slots for every other net.
 
 ### Unit slice
 
-The K units of a cell must be parallel devices, which is the form of m = units in the schematic, so every internal net of a slice reaches both edges of the slice. It does so on one line only. Its other tracks are local: they end 0.2 um past the last via of the net, and the jumper of the net stands between its own vias. The lines are chosen by how often the net switches.
+The K units of a cell must be parallel devices, which is the form of m = units in the schematic, so every internal net of a slice reaches both edges of the slice. It does so on one line only, chosen by how often the net switches.
+
+The outputs of both NANDs and both inverters (gn, g, dn and gd) switch in every carrier period, so they are drawn on the shortest path. Their pfet and nfet drains never use the top or bottom channel. The columns are ordered so that the two drains of each output face one gap between columns, and one m1 strap joins them there, in the middle of the gap and clear of the gate contacts. Where the gate of the next column carries the same net (gn into the gate inverter, dn into the dummy inverter), the straps stop at the height of the gate contacts and turn to that gate in m1, so the gate stub of the inverter closes the path. The gate of the dummy load (XMN17) reaches the gd strap by an m1 jog below enp. None of the four nets has an m3 jumper.
 
 | Net | Line that joins the units |
 |---|---|
-| gn, g, dn, gd | one m4 line each over the slice, 2.45 um apart, in the order gn, dn, g, gd |
+| g | a 0.14 um m2 line in the middle channel next to LOG, with which it switches |
+| dn, gn | 0.14 um m2 lines in the middle channel between g and VCAS, about 0.6 um apart |
+| gd | a 0.14 um m2 line in the bottom channel, about 1.2 um from d and from the tap strip |
 | en, enb | one track each in the top m2 channel, the two slots farthest from the pfets |
 | gx, dx, d | their one track in the bottom m2 channel |
 
-gn and g switch in every period while the unit is on, dn and gd while it is off. The m4 lines are therefore ordered so that the two lines of one chain never stand side by side, and the jumpers of the four nets keep 1.4 um from every other jumper. In the bottom and top channels the four nets take the slots nearest the devices, which shortens their jumpers. The columns are ordered so that each chain is compact: the enable inverters, the gating NAND of the gate and its inverter, the current source (XMN16) and its dummy (XMN17), then the dummy chain mirrored, so that its devices share their rail bars.
+gn and g switch in every period while the unit is on, dn and gd while it is off, so the two lines of one chain never stand side by side. The local en track of the middle channel stands below enp to leave room for the three lines. The columns hold, from the left: the two enable inverters, the gating NAND (XMP15 with XMN15 on en, then XMP14 with XMN14 on LOG), the gate inverter, the current source (XMN16), its dummy (XMN17), then the dummy chain mirrored.
 
-The script stops with an error if a net has no track in a channel that it needs, if two nets share a track, if the gate stubs of a column would cross, if a jumper finds no room, or if the m4 lines would stand less than 2 um apart. The P and N gate of every column carry the same net, so one m1 stub serves both.
+The script stops with an error if a net has no track in a channel that it needs, if two nets share a track, if the gate stubs of a column would cross, if two nets strap through one gap, or if a jumper finds no room. The P and N gate of every column carry the same net, so one m1 stub serves both.
 
 ## Wiring of the array
 
@@ -56,7 +60,7 @@ The script stops with an error if a net has no track in a channel that it needs,
 | m1 | stubs and bars inside the cells |
 | m2 | tracks, and the extensions of the row tracks to the buses |
 | m3 | jumpers, access lines of the sites and flip-flops, decode lines, the shared site inputs and the vertical buses |
-| m4 | the lines that join gn, g, dn and gd across the units of a cell, and the horizontal wires of the array: decode to site, site output to both cells, the strap that joins the grounds, and a second layer over each drain bus |
+| m4 | the horizontal wires of the array: decode to site, site output to both cells, the strap that joins the grounds, and a second layer over each drain bus |
 
 OUTP and OUTN are buses of 5 um on m3 and m4, joined by via3 every 2 um, and each row reaches its bus on a 1 um m2 track. GCLK, PD and VDD18 run as m3 lines through both columns of sites and are joined above the rows on m4. The L sites take their LSB line as ROWF and have ROWS and COLN tied to VSS inside the site column.
 
@@ -77,16 +81,16 @@ OUTP and OUTN are buses of 5 um on m3 and m4, joined by via3 every 2 um, and eac
 | DRC, KLayout deck and Magic full rules | no error |
 | LVS | match, 2052 devices, 27 ports and 1107 nets |
 | Area | 126 520 um2 |
-| Wiring capacitance | 21.66 pF |
+| Wiring capacitance | 20.36 pF |
 | Devices in the extracted netlist | 6194, or 2050 with parallel units merged |
 
-These come from `signoff run -j 1 signoff/dpa_array.toml --only drc,lvs,pex` on commit 0f6a4f6. Commit 7526b58 tidies the script, and every cell that it writes is the same as at 0f6a4f6 apart from its time stamp. Antenna and density rules are not run by that check. The capacitance of each net of a unit slice, and the array bench on the extraction, are in the note on the extracted array.
+These come from `signoff run -j 1 signoff/dpa_array.toml --only drc,lvs,pex` on the layout of commit 1e90fe2. Antenna and density rules are not run by that check. The capacitance of each net of a unit slice, and the array bench on the extraction, are in the note on the extracted array.
 
 The extracted netlist holds every unit as its own device: 6194 devices against 2052 instances in the schematic, where the units of a cell are one instance with m. scripts/merge_units.tcl writes the same netlist with each set of equal parallel devices as one device with m, which gives 2050 devices and keeps every capacitor. Only devices that agree in model, gate, body, size and the areas on each of their nets are merged, so the merged netlist simulates exactly the same circuit.
 
 ## Planted fault
 
-tests/faults/layout_lsb_drain_open.patch leaves the drain track of the one-unit N cell off the OUTN bus. `signoff run -j 1 signoff/dpa_array.toml --only faults` on commit 7526b58, with the patch moved to the new line numbers of the script, reports it caught by lvs, with one nfet_g5v0d10v5 drain missing from OUTN (1108 nets in the layout against 1107).
+tests/faults/layout_lsb_drain_open.patch leaves the drain track of the one-unit N cell off the OUTN bus. `signoff run -j 1 signoff/dpa_array.toml --only faults` on commit 1e90fe2 reports it caught by lvs, with one nfet_g5v0d10v5 source or drain missing from OUTN (1108 nets in the layout against 1107).
 
 ## Building and checking
 

@@ -4,49 +4,66 @@ signoff/dpa_array.toml signs the drawn array off on its own extraction with the 
 
 ## Wiring of the unit slice
 
-Up to commit 534ffa0 every internal net of a unit slice (enb, en, gn, gx, g, dn, dx, gd, d) ran on an m2 track at minimum pitch through each channel that it used, over the whole length of its cell. Each of them carried 17 to 20 fF per unit, ten to twenty times its device load, and no cell gate switched on the extraction. The gating NAND pulled its output only from 1.7 V to about 0.3 V within the 0.42 ns carrier pulse, and the current-source gate rose to 0.34 V at most.
+Up to commit 534ffa0 every internal net of a unit slice (enb, en, gn, gx, g, dn, dx, gd, d) ran on an m2 track at minimum pitch through each channel that it used, over the whole length of its cell. Each of them carried 17 to 20 fF per unit, ten to twenty times its device load, and no cell gate switched on the extraction. Commit 0f6a4f6 kept each net local and joined the units on one line per net, gn, g, dn and gd on m4 lines over the slice. Each of the four still ran from the bottom channel to the top channel on an m3 jumper 12 um long, and each m4 line crossed the whole 15 um slice over the tracks below it.
 
-The slice now keeps each net local and joins the units on one line per net, as the array layout note describes: gn, g, dn and gd on m4 lines over the slice, en and enb on one track in the top channel, and gx, dx and d on their one bottom track. The devices of each chain stand side by side, and the four switching nets take the slots nearest the devices. The schematic and the device sizes are unchanged.
+Commit 1e90fe2 draws the four switching nets without jumpers, as the array layout note describes. The pfet and nfet drains of each NAND and inverter output meet in one m1 strap across the middle channel, gn and dn turn to the gate of their inverter in m1, and the units join on 0.14 um m2 lines: g in the middle channel next to LOG, dn and gn between g and VCAS, and gd in the bottom channel. The schematic and the device sizes are unchanged.
 
-The table gives the wiring capacitance of each net, summed over the capacitors of build/array/dpa_array_merged.spice that `make extracted` writes. The one-unit cell is N cell L0 and the eight-unit cell is P cell 0. The device load of gn and g is about 2 to 3 fF per unit.
+The table gives the wiring capacitance of each net, summed over the capacitors of build/array/dpa_array_merged.spice that `make extracted` writes for each commit. The one-unit cell is N cell L0 and the eight-unit cell is P cell 0. The device load of gn and g is about 2 to 3 fF per unit.
 
-| Net | One unit, 534ffa0 | One unit, now | Eight units, 534ffa0 | Eight units, now | Per unit of eight, now |
+| Net | One unit, 0f6a4f6 | One unit, 1e90fe2 | Eight units, 0f6a4f6 | Eight units, 1e90fe2 | Per unit of eight, 1e90fe2 |
 |---|---|---|---|---|---|
-| gn | 19.2 fF | 7.6 fF | 153 fF | 61 fF | 7.6 fF |
-| g | 18.2 fF | 6.2 fF | 145 fF | 49 fF | 6.1 fF |
-| dn | 18.9 fF | 7.0 fF | 151 fF | 55 fF | 6.9 fF |
-| gd | 16.7 fF | 6.2 fF | 133 fF | 49 fF | 6.1 fF |
-| en | 19.0 fF | 9.7 fF | 151 fF | 77 fF | 9.6 fF |
-| enb | 19.6 fF | 13.6 fF | 155 fF | 107 fF | 13.4 fF |
+| gn | 7.6 fF | 5.1 fF | 61 fF | 40.5 fF | 5.1 fF |
+| g | 6.2 fF | 4.6 fF | 49 fF | 36.8 fF | 4.6 fF |
+| dn | 7.0 fF | 5.0 fF | 55 fF | 40.3 fF | 5.0 fF |
+| gd | 6.2 fF | 3.9 fF | 49 fF | 31.2 fF | 3.9 fF |
+| en | 9.7 fF | 8.3 fF | 77 fF | 65.9 fF | 8.2 fF |
+| enb | 13.6 fF | 13.7 fF | 107 fF | 109.0 fF | 13.6 fF |
 
-LOGP, the carrier line of the P half with its 127 units, 18 flip-flops and bus, fell from 1066 fF to 896 fF, or 7.1 fF per unit on average. The whole array holds 21.7 pF of wiring, against 29.9 pF before.
+LOGP, the carrier line of the P half with its 127 units, 18 flip-flops and bus, holds 975 fF against 896 fF at 0f6a4f6 (LOGN 976 fF), because the g line now runs beside LOG. The whole array holds 20.36 pF of wiring, against 21.66 pF at 0f6a4f6.
 
-A scratch Magic extraction of the slice of commit 0f6a4f6 alone, flattened with its tracks labelled, shows where the rest of the capacitance lies. Without m4 and via3 the four switching nets read 4.0 to 5.5 fF, so each m4 line adds about 2.2 fF, most of it as fringe to the tracks below. Without m3 as well they read 2.3 to 3.4 fF, so each jumper adds 1.7 to 2 fF. The jumper spans the slice from the bottom to the top channel (about 12 um), a height set by the template that the slice shares with the flip-flop, and the m4 line spans the width of the slice (15 um). A figure of 2 to 3 fF per unit therefore needs a shorter and narrower slice, which is open.
+The four nets stay above the 3 fF per unit that the slice was aimed at. In the one-unit cell the largest shares are these:
 
-The slice reached this form in three steps, each measured on the one-unit cell of the array extraction.
+| Net | Largest shares |
+|---|---|
+| gn | VCAS 0.97 fF, dn 0.93 fF, ground 0.71 fF, VDRV 0.64 fF, LOG 0.57 fF, g 0.56 fF |
+| g | LOG 1.53 fF, dn 0.92 fF, ground 0.64 fF, gn 0.56 fF |
+| dn | gn 0.93 fF, g 0.92 fF, ground 0.79 fF, VDRV 0.60 fF, gd 0.53 fF, LOG 0.44 fF |
+| gd | ground 1.73 fF, d 0.56 fF, dn 0.53 fF |
+
+Most of this is the join line itself. Each line crosses the 15.04 um width of the slice, and Magic's rules give such a line about 1.1 fF of fringe to the substrate and about 0.9 fF to each line 0.6 um beside it, even when that line is quiet. The middle channel holds only 2.3 um between LOG and VCAS for three lines, and the bottom channel holds gd alone. The g line is placed beside LOG on purpose: the two switch in the same direction while the unit is on, so that share draws little charge from VDRV. About 3 fF per net therefore needs a narrower slice. The ten device columns take 11 um of the width, and the cascode (XMN18) with its guard ring and spacing takes the other 4 um. Placing the cascode under the nfet row, next to its OUT and d tracks, should give a slice of about 11.3 um and join lines a quarter shorter. That layout was not drawn.
+
+The slice reached this form in five steps, each measured on the one-unit cell of the array extraction. Only the last was committed.
 
 | Step | gn | g | dn | gd |
 |---|---|---|---|---|
-| local tracks and six m4 lines, first column order and slots (not committed) | 9.7 fF | 9.8 fF | 9.5 fF | 7.7 fF |
-| chains side by side, switching nets in the slots nearest the devices (commit 759fbec) | 7.9 fF | 6.7 fF | 7.4 fF | 6.8 fF |
-| en and enb on the top channel, four m4 lines 2.45 um apart, jumpers 1.4 um apart both ways (commit 0f6a4f6) | 7.6 fF | 6.2 fF | 7.0 fF | 6.2 fF |
+| straps to the middle channel, four m2 lines across it at 0.43 um pitch | 6.2 fF | 5.1 fF | 6.4 fF | 5.1 fF |
+| g and gd joined on two lines in the bottom channel instead | 5.5 fF | 4.9 fF | 5.6 fF | 4.5 fF |
+| straps in the middle of their gap, the gate of XMN16 and XMN17 joined by m1 jogs | 5.3 fF | 4.1 fF | 5.1 fF | 4.4 fF |
+| gn and dn turned to their inverter gate at the gate contacts | 5.0 fF | 4.1 fF | 4.8 fF | 4.4 fF |
+| g beside LOG, the local en track below enp, gd alone in the bottom channel (commit 1e90fe2) | 5.1 fF | 4.6 fF | 5.0 fF | 3.9 fF |
 
-In the first step most of the coupling was between jumpers of different nets at a pitch of 0.7 um. A pitch of 1.8 um for the jumpers of the switching nets was tried as well. In the extraction of the slice alone it raised gd to 9.6 fF, because its jumper then found room only 6 um from its own devices.
+The last step raises the sum of the four nets from 18.3 fF to 18.6 fF. It was kept because 1.5 fF of g now lies on LOG, which moves with g, and gn loses 0.7 fF of its share on LOG, which moves against gn, so VDRV should supply less charge in each period. Only the last step was simulated, so that gain is reasoned, not measured.
 
 ## Array bench on the extraction
 
-`signoff sim signoff/dpa_array.toml array --corner tt` gave an output at every code, with the layout of commit 0f6a4f6 extracted by `make extracted` and the bench of commit 3fdbac6.
+`signoff sim signoff/dpa_array.toml array --corner tt` gave an output at every code, with the layout of each commit extracted by `make extracted` and the bench of commit 3fdbac6. The ss and ff figures come from the same command with `--corner ss` and `--corner ff`, and the schematic figures from `--schematic`.
 
-| Figure | Extracted, tt | Extracted, tt, reltol 1e-3 | Extracted, ss | Extracted, ff | Schematic (`--schematic`), tt |
-|---|---|---|---|---|---|
-| array_inl | 0.4409 LSB, worst at code 0 | 0.4412 LSB | 1.915 LSB, worst at code 0 | 0.0643 LSB, worst at code 32 | 0.3656 LSB, worst at code 120 |
-| LSB amplitude (lsb_mv) | 2.972 mV | 2.973 mV | 1.039 mV | 4.490 mV | 6.884 mV |
-| VDRV current at code 120 (vdrv_ma) | 8.223 mA | 8.223 mA | 7.447 mA | 8.584 mA | 1.869 mA |
+| Figure | Corner | 0f6a4f6 | 1e90fe2 | Schematic |
+|---|---|---|---|---|
+| array_inl | tt | 0.4409 LSB, worst at code 0 | 0.2275 LSB, worst at code 32 | 0.3656 LSB, worst at code 120 |
+| array_inl | ss | 1.915 LSB, worst at code 0 | 0.9314 LSB, worst at code 120 | |
+| array_inl | ff | 0.0643 LSB, worst at code 32 | 0.0373 LSB, worst at code 7 | |
+| LSB amplitude (lsb_mv) | tt | 2.972 mV | 3.486 mV | 6.884 mV |
+| LSB amplitude (lsb_mv) | ss | 1.039 mV | 1.904 mV | |
+| LSB amplitude (lsb_mv) | ff | 4.490 mV | 4.803 mV | |
+| VDRV current at code 120 (vdrv_ma) | tt | 8.223 mA | 7.060 mA | 1.869 mA |
+| VDRV current at code 120 (vdrv_ma) | ss | 7.447 mA | 6.811 mA | |
+| VDRV current at code 120 (vdrv_ma) | ff | 8.584 mA | 7.169 mA | |
 
-The ss and ff columns come from the same command with `--corner ss` and `--corner ff`. The reltol column is the deck that signoff wrote for the tt run, run again in ngspice with reltol 1e-3 in place of the bench's 2e-3 and read with `tclsh scripts/array_inl.tcl`. The ss deck, run the same way, gave 1.9156 LSB, 1.0389 mV and 7.447 mA against 1.9153 LSB, 1.0387 mV and 7.447 mA. The bench prints vdrv_ma, the average current of the rail source over six carrier periods of code 120, the last code of the bench.
+The bench prints vdrv_ma, the average current of the rail source over six carrier periods of code 120, the last code of the bench. To check the tolerances, the deck that signoff wrote for the tt run of 1e90fe2 was run again in ngspice with reltol 1e-3 in place of the bench's 2e-3 and read with `tclsh scripts/array_inl.tcl`. It gave 0.2280 LSB, 3.486 mV and 7.060 mA, against 0.2275 LSB, 3.486 mV and 7.060 mA. The same check on 0f6a4f6 gave 0.4412 LSB, 2.973 mV and 8.223 mA at tt and 1.9156 LSB, 1.0389 mV and 7.447 mA at ss.
 
-The array_inl row is met at every corner, with little margin at ss. The LSB amplitude is 43 % of the schematic's, and the rail current is 4.4 times as high. A 16 ns ngspice run of the tt deck that signoff wrote, with LSB0, ROWS0 and COLN0 held high so that the one-unit cells and thermometer cell 0 are on, shows the cause. That run is a scratch run, not a bench of the project. In P cell 0 the NAND output gn crosses its half level 129 ps after LOG does and is below 0.13 V only after 270 ps. The gate g crosses its half level 331 ps after LOG, peaks at 1.63 V after about 500 ps, and falls as soon as gn rises again. The gate pulse is a triangle 0.29 ns wide at its half level, 26 % of the period. On the schematic the gate reaches VDRV 155 ps after LOG. Most of the extra rail current is the charge of the drawn switching nets. Two nets of about 7 fF in each of the 254 units, swung by 1.73 V at 0.9 GHz, take about 5.5 mA of the 6.35 mA.
+The array_inl row is met at every corner, at ss by 1.07 LSB where 0f6a4f6 met it by 0.09 LSB. The LSB amplitude at tt is 51 % of the schematic's, and the rail current is 3.8 times as high. A 16 ns ngspice run of the tt deck that signoff wrote, with LSB0, ROWS0 and COLN0 held high so that the one-unit cells and thermometer cell 0 are on, shows the gate pulse. That run is a scratch run, not a bench of the project. In P cell 0 at 1e90fe2 the NAND output gn crosses its half level 112 ps after LOG does (129 ps at 0f6a4f6). The gate g crosses its half level 264 ps after LOG (331 ps), peaks at 1.64 V about 510 ps after LOG, and falls as soon as gn rises again. The gate pulse is 0.32 ns wide at its half level, 29 % of the period (0.29 ns and 26 %). The gate of the one-unit P cell L0 has the same delay and width within 1 ps. On the schematic the gate reaches VDRV 155 ps after LOG. The drawn charge of gn and g, about 9.7 fF per unit swung by 1.73 V at 0.9 GHz in 254 units, comes to about 3.8 mA, against 5.5 mA at 0f6a4f6. The measured rail current fell by 1.16 mA, less than the 1.7 mA of that estimate.
 
 ## Still open
 
-The drawn switching nets still carry two to three times their device load. The cell timing rows (equal gate delay across weights, conduction 35 to 40 %) are judged on the schematic only. In the scratch run the extracted gate pulse is 26 % of the period, below the conduction row, and its half-level delay after LOG is 331 ps in both the one-unit and the eight-unit cell. The rail current of the extracted array alone exceeds the 4.5 mA that the design gives all cell and driver logic. A shorter slice template, or a NAND and gate inverter sized for the drawn load within that current, is still needed. Until then the whole-circuit benches run on the schematic halves, and signoff/pending holds the extracted whole-circuit rows. The array_inl row has left that list, because it is met on the extraction at every corner.
+The drawn switching nets still carry 3.9 to 5.1 fF per unit, about twice their device load, against the 3 fF that the slice was aimed at. The cell timing rows (equal gate delay across weights, conduction 35 to 40 %) are judged on the schematic only. In the scratch run the extracted gate pulse is 29 % of the period, below the conduction row, although its half-level delay after LOG is the same in the one-unit and the eight-unit cell. The rail current of the extracted array alone, 7.06 mA at tt, still exceeds the 4.5 mA that the design gives all cell and driver logic. A narrower slice, with the cascode under the nfet row, or a NAND and gate inverter sized for the drawn load within that current, is still needed. Until then the whole-circuit benches run on the schematic halves, and signoff/pending holds the extracted whole-circuit rows. The array_inl row stays off that list, because it is met on the extraction at every corner.
