@@ -52,6 +52,8 @@ gn and g switch in every period while the unit is on, dn and gd while it is off,
 
 The script stops with an error if a net has no track in a channel that it needs, if two nets share a track, if the gate stubs of a column would cross, if two nets strap through one gap, or if a jumper finds no room. The P and N gate of every column carry the same net, so one m1 stub serves both.
 
+Two drawing rules of the straps were found by Magic's DRC while the slice was redrawn. A strap that joined only the outer edge of an nfet drain pad left a 0.09 um sliver of m1 above the pad (met1.1), and one that ran past the pad top came 0.11 um from the gate contact (met1.2). The script therefore covers the pad from its centre to the strap up to the pad top exactly, and covers a pfet pad down to its lower edge. A via1 on a 0.14 um line failed the one-direction enclosure of m2 (met2.5), so every via on a narrow line gets an m2 pad 0.33 by 0.26 um.
+
 ## Wiring of the array
 
 | Layer | Use |
