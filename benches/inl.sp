@@ -4,7 +4,6 @@ dubhe-polar amplitude linearity over the 8 binary and 15 thermometer codes
 .include lib/macro_tb.spice
 .include lib/balun.spice
 .include ../spice/dubhe_ctrl_cosim.spice
-.include ../spice/dpa_half.spice
 .include ../spice/dubhe_polar_core.spice
 .include ../spice/dubhe_polar_cosim.spice
 .include lib/digital_inputs.spice

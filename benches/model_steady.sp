@@ -4,7 +4,7 @@ dubhe-polar output power at full code for the model agreement, settled core
 .param code=127
 .include lib/macro_tb.spice
 .include lib/balun.spice
-.include ../spice/dpa_half.spice
+.include ../spice/dpa_array_wired.spice
 .include ../spice/dubhe_polar_core.spice
 .include lib/steady_code.spice
 

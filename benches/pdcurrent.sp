@@ -4,7 +4,6 @@ dubhe-polar power-down current with carrier and clock running, gate-level logic
 .include lib/macro_tb.spice
 .include lib/balun.spice
 .include ../build/logic/dubhe_ctrl_gates.spice
-.include ../spice/dpa_half.spice
 .include ../spice/dubhe_polar_core.spice
 .include ../spice/dubhe_polar.spice
 .include lib/analog_inputs.spice
@@ -18,7 +17,13 @@ xdut vdd18 vdd33 vss lop lon clk code0 code1 code2 code3 code4 code5 code6 pd se
 
 .tran 20p 65n
 .control
-save i(vsup18) i(vsup33) v(xdut.xcore.xhalfp.xcell0.d) v(xdut.xcore.xhalfp.xcelll0.d) v(xdut.xcore.xhalfn.xcell0.d) v(xdut.xcore.xhalfn.xcelll0.d)
+* Name the drains below the core through variables, because signoff renames an inner net of the
+* extracted array only where its path begins with xarray
+set drain_p0 = xarray.xcellp0.d
+set drain_pl0 = xarray.xcellpl0.d
+set drain_n0 = xarray.xcelln0.d
+set drain_nl0 = xarray.xcellnl0.d
+save i(vsup18) i(vsup33) v(xdut.xcore.$drain_p0) v(xdut.xcore.$drain_pl0) v(xdut.xcore.$drain_n0) v(xdut.xcore.$drain_nl0)
 run
 
 * Average over five clock periods from 20 ns
@@ -29,10 +34,10 @@ let ipd33_ua = -i33*1e6
 let ipd_ua = ipd18_ua + ipd33_ua
 print ipd_ua ipd18_ua ipd33_ua
 * highest drain voltage on a current-source device, largest and smallest cell of each half
-meas tran drainp0 max v(xdut.xcore.xhalfp.xcell0.d) from=20n to=64.444n
-meas tran drainpl0 max v(xdut.xcore.xhalfp.xcelll0.d) from=20n to=64.444n
-meas tran drainn0 max v(xdut.xcore.xhalfn.xcell0.d) from=20n to=64.444n
-meas tran drainnl0 max v(xdut.xcore.xhalfn.xcelll0.d) from=20n to=64.444n
+meas tran drainp0 max v(xdut.xcore.$drain_p0) from=20n to=64.444n
+meas tran drainpl0 max v(xdut.xcore.$drain_pl0) from=20n to=64.444n
+meas tran drainn0 max v(xdut.xcore.$drain_n0) from=20n to=64.444n
+meas tran drainnl0 max v(xdut.xcore.$drain_nl0) from=20n to=64.444n
 let pd_drain_max_v = drainp0
 if drainpl0 > pd_drain_max_v
   let pd_drain_max_v = drainpl0

@@ -5,7 +5,6 @@ dubhe-polar output power at full code, settled core with the gate-level logic be
 .include lib/macro_tb.spice
 .include lib/balun.spice
 .include ../build/logic/dubhe_ctrl_gates.spice
-.include ../spice/dpa_half.spice
 .include ../spice/dubhe_polar_core.spice
 .include lib/steady_code.spice
 .include lib/gate_logic.spice
@@ -16,8 +15,11 @@ bsin mixs 0 v={v(rfout)*sin(2*3.14159265*fcarrier*time)}
 
 .tran 20p 79.45n
 .control
+* Name the gate below the core through a variable, because signoff renames an inner net of the
+* extracted array only where its path begins with xarray
+set gate_p0 = xarray.xcellp0.g
 save v(mixc) v(mixs) i(vsup18) i(vsup33) i(vfeed) v(outp) v(outn) v(sup33) v(sup18) v(vss)
-save v(xcore.vdrv) v(xcore.vdrvp) v(xcore.vdrvn) v(xcore.vcas) v(xcore.xhalfp.xcell0.g)
+save v(xcore.vdrv) v(xcore.vdrvp) v(xcore.vdrvn) v(xcore.vcas) v(xcore.$gate_p0)
 run
 
 * Measure over 40 carrier periods and 5 code clocks from 35 ns
@@ -90,12 +92,12 @@ let vcas_bounce_mv = vcas_pp*1e3
 print vss_bounce_mv vdrv_bounce_mv vcas_bounce_mv
 
 * Gate duty of cell 0 of the P half over one period, at half its swing
-meas tran gate_high max v(xcore.xhalfp.xcell0.g) from=$&tail to=$&stop
-meas tran gate_low min v(xcore.xhalfp.xcell0.g) from=$&tail to=$&stop
+meas tran gate_high max v(xcore.$gate_p0) from=$&tail to=$&stop
+meas tran gate_low min v(xcore.$gate_p0) from=$&tail to=$&stop
 let gate_half = (gate_high + gate_low)/2
-meas tran gate_up when v(xcore.xhalfp.xcell0.g)=$&gate_half rise=1 from=$&tail
-meas tran gate_down when v(xcore.xhalfp.xcell0.g)=$&gate_half fall=1 from=$&gate_up
-meas tran gate_next when v(xcore.xhalfp.xcell0.g)=$&gate_half rise=2 from=$&tail
+meas tran gate_up when v(xcore.$gate_p0)=$&gate_half rise=1 from=$&tail
+meas tran gate_down when v(xcore.$gate_p0)=$&gate_half fall=1 from=$&gate_up
+meas tran gate_next when v(xcore.$gate_p0)=$&gate_half rise=2 from=$&tail
 let duty_pct = 100*(gate_down - gate_up)/(gate_next - gate_up)
 print duty_pct
 

@@ -4,7 +4,6 @@ dubhe-polar spur from 50 mV 10 MHz ripple on VDD18 at half-scale code, settled c
 .param code=64
 .include lib/macro_tb.spice
 .include lib/balun.spice
-.include ../spice/dpa_half.spice
 .include ../spice/dubhe_polar_core.spice
 .include lib/steady_code.spice
 .param ripple18=50m

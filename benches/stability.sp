@@ -5,7 +5,6 @@ dubhe-polar stability: driver supply loop in AC, whole circuit at full code with
 .include lib/macro_tb.spice
 .include lib/balun.spice
 .include ../build/logic/dubhe_ctrl_gates.spice
-.include ../spice/dpa_half.spice
 .include ../spice/dubhe_polar_core.spice
 .include lib/steady_code.spice
 .include lib/gate_logic.spice

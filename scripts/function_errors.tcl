@@ -123,7 +123,7 @@ proc function::run {path codesPath} {
     # Check every cell of both halves
     set totals [dict create partial 0 extra 0 wrong 0 changes 0 checked 0]
     foreach half {p n} {
-        set carrier [waves::column $columns v(xdut.xcore.xhalf$half.log0)]
+        set carrier [waves::column $columns v(xdut.xcore.log$half)]
         set level [waves::midlevel $carrier]
         set carrierPulses [waves::high_pulses $times $carrier $level]
         if {[llength $carrierPulses] < 20} {
@@ -133,7 +133,7 @@ proc function::run {path codesPath} {
         set cellPulses [dict create]
         set widths {}
         foreach cell {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 l2 l1 l0} {
-            set pulses [waves::high_pulses $times [waves::column $columns v(xdut.xcore.xhalf$half.xcell$cell.g)] $level]
+            set pulses [waves::high_pulses $times [waves::column $columns gate_$half$cell] $level]
             dict set cellPulses $cell $pulses
             foreach pulse $pulses {
                 lappend widths [lindex $pulse 1]

@@ -98,4 +98,58 @@ test rate-3 {a missing log fails} -body {
     run_rate [file join $cases no_such.log]
 } -returnCodes error -match glob -result {*no such log}
 
+# Write 40 ns of waves: CLK of 8 ns, READY high, a 1 ns carrier on both lines and every gate a
+# copy of its carrier, except the gate named silent, which stays low
+proc write_waves {path gateNames {silent ""}} {
+    set handle [open $path w]
+    puts $handle "time v(clkmon) v(ready) v(xdut.xcore.logp) v(xdut.xcore.logn) [join $gateNames]"
+    for {set step 0} {$step <= 800} {incr step} {
+        set time [expr {$step * 0.05e-9}]
+        set clock [expr {fmod($time, 8e-9) < 4e-9 ? 0 : 1.8}]
+        set carrier [expr {fmod($time, 1e-9) >= 0.2e-9 && fmod($time, 1e-9) < 0.6e-9 ? 1.8 : 0}]
+        set row [list $time $clock 1.8 $carrier $carrier]
+        foreach name $gateNames {
+            lappend row [expr {$name eq $silent ? 0 : $carrier}]
+        }
+        puts $handle [join $row]
+    }
+    close $handle
+}
+proc gate_names {} {
+    set names {}
+    foreach half {p n} {
+        foreach cell {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 l2 l1 l0} {
+            lappend names gate_$half$cell
+        }
+    }
+    return $names
+}
+set fullCodes [file join $cases full_code.codes]
+
+test run-1 {every gate pulsing with its carrier at full code has no error} -body {
+    write_waves [file join [temporaryDirectory] clean.txt] [gate_names]
+    set totals [function::run [file join [temporaryDirectory] clean.txt] $fullCodes]
+    list [dict get $totals errors] [dict get $totals checked]
+} -result {0 360}
+
+test run-2 {a gate that stays low at full code is wrong in every judged cycle} -body {
+    write_waves [file join [temporaryDirectory] silent.txt] [gate_names] gate_n5
+    set totals [function::run [file join [temporaryDirectory] silent.txt] $fullCodes]
+    list [dict get $totals wrong] [dict get $totals errors]
+} -result {10 10}
+
+test run-3 {gates under their hierarchical names fail} -body {
+    set names [lmap name [gate_names] {regsub {gate_(p|n)(.*)} $name {v(xdut.xcore.xarray.xcell\1\2.g)}}]
+    write_waves [file join [temporaryDirectory] named.txt] $names
+    function::run [file join [temporaryDirectory] named.txt] $fullCodes
+} -returnCodes error -match glob -result {no vector gate_p0 *}
+
+test run-4 {a missing waveform file fails} -body {
+    function::run [file join $cases no_such.txt] $fullCodes
+} -returnCodes error -match glob -result {*no such waveform file}
+
+foreach name {clean.txt silent.txt named.txt} {
+    file delete [file join [temporaryDirectory] $name]
+}
+
 cleanupTests
