@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dubhe_polar.toml
 CONFIGS := signoff/dubhe_polar.toml signoff/dpa_array.toml
 
-.PHONY: all netlists array layout extracted layout-picture logic flow flow-picture plots test check typical rowf-delay wakeup-settle96 clean
+.PHONY: all netlists array layout extracted extracted-rows layout-picture logic flow flow-picture plots test check typical rowf-delay wakeup-settle96 clean
 
 all: netlists array layout extracted logic
 
@@ -49,6 +49,29 @@ extracted: build/array/dpa_array_merged.spice
 build/array/dpa_array_merged.spice: build/layout/dpa_array.mag build/array/dpa_array.spice scripts/merge_units.tcl
 	signoff extract -D merged= signoff/dpa_array.toml
 	tclsh scripts/merge_units.tcl build/extracted/dpa_array.spice $@
+
+# Rows that the specification judges on the extracted array, at tt, in two lanes of runs
+# signoff sim exits 1 for a row that misses its limit as well as for a failed run, so only a
+# higher status stops here, and scripts/extracted_rows.tcl fails where a run left no figure.
+EXTRACTED_ARRAY := -D array_schematic=spice/dpa_array.spice -D array_layout=build/layout/dpa_array.mag \
+  -D array_extracted=build/array/dpa_array_merged.spice
+EXTRACTED_ROWS := build/extracted_rows
+
+extracted-rows: all
+	rm -rf $(EXTRACTED_ROWS) && mkdir -p $(EXTRACTED_ROWS)
+	@run() { \
+	  echo "running $$1 on the extracted array"; \
+	  signoff sim $(CONFIG) "$$@" --corner tt $(EXTRACTED_ARRAY) --out $(EXTRACTED_ROWS)/$$1 > $(EXTRACTED_ROWS)/$$1.log 2>&1; \
+	  status=$$?; echo "$$1 ended with status $$status"; [ $$status -le 1 ]; }; \
+	run inl & inl=$$!; \
+	status=0; \
+	for bench in "pout --at temp=27" ripple18 ripple33; do run $$bench || status=1; done; \
+	wait $$inl || status=1; \
+	exit $$status
+	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo +); \
+	tclsh scripts/extracted_rows.tcl $(EXTRACTED_ROWS) $$commit pout:pout_full inl:inl ripple18:spur_vdd18 ripple33:spur_vdd33 \
+	  > $(EXTRACTED_ROWS)/figures.txt
+	cat $(EXTRACTED_ROWS)/figures.txt
 
 # Pictures of the drawn array for the docs, from the GDS that signoff writes
 layout-picture: layout
