@@ -59,6 +59,7 @@ EXTRACTED_ROWS := build/extracted_rows
 
 extracted-rows: all
 	rm -rf $(EXTRACTED_ROWS) && mkdir -p $(EXTRACTED_ROWS)
+	echo $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo +) > $(EXTRACTED_ROWS)/commit
 	@run() { \
 	  echo "running $$1 on the extracted array"; \
 	  signoff sim $(CONFIG) "$$@" --corner tt $(EXTRACTED_ARRAY) --out $(EXTRACTED_ROWS)/$$1 > $(EXTRACTED_ROWS)/$$1.log 2>&1; \
@@ -68,9 +69,8 @@ extracted-rows: all
 	for bench in "pout --at temp=27" ripple18 ripple33; do run $$bench || status=1; done; \
 	wait $$inl || status=1; \
 	exit $$status
-	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo +); \
-	tclsh scripts/extracted_rows.tcl $(EXTRACTED_ROWS) $$commit pout:pout_full inl:inl ripple18:spur_vdd18 ripple33:spur_vdd33 \
-	  > $(EXTRACTED_ROWS)/figures.txt
+	tclsh scripts/extracted_rows.tcl $(EXTRACTED_ROWS) $$(cat $(EXTRACTED_ROWS)/commit) \
+	  pout:pout_full inl:inl ripple18:spur_vdd18 ripple33:spur_vdd33 > $(EXTRACTED_ROWS)/figures.txt
 	cat $(EXTRACTED_ROWS)/figures.txt
 
 # Pictures of the drawn array for the docs, from the GDS that signoff writes

@@ -9,8 +9,9 @@ namespace eval extracted_rows {}
 # Return the rows of one bench's run folder, each a dict with bench, row, where, value, unit,
 # cpu_s and simulated_ns
 # signoff sim exits 1 both for a failed run and for a row that misses its limit. A failed run
-# writes no row, so the row named must be there, and a row of another netlist than the layout
-# fails too, because the record is of the extraction alone.
+# writes no row, so the row named must be there. A row on the schematic fails too, because the
+# record is of the extraction alone, which signoff calls configured in a configuration of kind
+# models and layout in the others.
 proc extracted_rows::bench {folder bench row} {
     set values [file join $folder $bench spec values.csv]
     if {![file readable $values]} {
@@ -34,8 +35,8 @@ proc extracted_rows::bench {folder bench row} {
     set found 0
     foreach line $lines {
         lassign [datasheet::csv_fields $line] name where value unit netlist
-        if {$netlist ne "layout"} {
-            error "$bench: row $name ran on the $netlist netlist, not on the extracted layout"
+        if {$netlist ni {configured layout}} {
+            error "$bench: row $name ran on the $netlist netlist, not on the extracted array"
         }
         lappend rows [dict create bench $bench row $name where $where value $value unit $unit \
             cpu_s [dict get $rate cpu_s] simulated_ns [dict get $rate simulated_ns]]
