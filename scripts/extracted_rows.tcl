@@ -6,22 +6,47 @@ source [file join $here run_rate.tcl]
 
 namespace eval extracted_rows {}
 
+# Return the form of dpa_array in a run's netlist, extracted when its subcircuit holds kit
+# devices and no site or cell
+proc extracted_rows::array_form {path} {
+    if {![file readable $path]} {
+        error "$path: no such netlist"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -lineanchor {^\.subckt dpa_array\s.*?^\.ends} $text body]} {
+        error "$path: no subcircuit dpa_array"
+    }
+    if {[regexp -nocase -line {^x.*\s(dpa_site|dpa_cell)(\s|$)} $body]} {
+        return schematic
+    }
+    if {![regexp -nocase {sky130_fd_pr__} $body]} {
+        error "$path: dpa_array holds neither cells nor kit devices"
+    }
+    return extracted
+}
+
 # Return the rows of one bench's run folder, each a dict with bench, row, where, value, unit,
 # cpu_s and simulated_ns
 # signoff sim exits 1 both for a failed run and for a row that misses its limit. A failed run
-# writes no row, so the row named must be there. A row on the schematic fails too, because the
-# record is of the extraction alone, which signoff calls configured in a configuration of kind
-# models and layout in the others.
+# writes no row, so the row named must be there. signoff labels every row schematic while a
+# leaf cell has no layout, so the array's form is read from the run's netlist, and a run on the
+# schematic array fails.
 proc extracted_rows::bench {folder bench row} {
     set values [file join $folder $bench spec values.csv]
     if {![file readable $values]} {
         error "$bench: no values file $values"
     }
-    set logs [glob -nocomplain -type f [file join $folder $bench spec $bench * run.log]]
-    if {[llength $logs] != 1} {
-        error "$bench: [llength $logs] run logs in [file join $folder $bench spec $bench], not one"
+    set runs [glob -nocomplain -type d [file join $folder $bench spec $bench *]]
+    if {[llength $runs] != 1} {
+        error "$bench: [llength $runs] run folders in [file join $folder $bench spec $bench], not one"
     }
-    set rate [run_rate [lindex $logs 0]]
+    set run [lindex $runs 0]
+    if {[array_form [file join $run cells.spice]] ne "extracted"} {
+        error "$bench: the run holds the schematic array"
+    }
+    set rate [run_rate [file join $run run.log]]
 
     # Check the numbers, then read each row with its unit
     set handle [open $values]
@@ -34,10 +59,7 @@ proc extracted_rows::bench {folder bench row} {
     set rows {}
     set found 0
     foreach line $lines {
-        lassign [datasheet::csv_fields $line] name where value unit netlist
-        if {$netlist ni {configured layout}} {
-            error "$bench: row $name ran on the $netlist netlist, not on the extracted array"
-        }
+        lassign [datasheet::csv_fields $line] name where value unit
         lappend rows [dict create bench $bench row $name where $where value $value unit $unit \
             cpu_s [dict get $rate cpu_s] simulated_ns [dict get $rate simulated_ns]]
         if {$name eq $row} {

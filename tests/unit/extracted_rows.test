@@ -36,9 +36,17 @@ test record-3 {a commit with local changes is marked} -body {
     lindex [split [extracted_rows::record $cases 0d8643d+ pout:pout_full] \n] 0
 } -result {Rows on the extracted array at tt, commit 0d8643d+}
 
-test fail-1 {a row on the schematic fails} -body {
+test form-1 {a flat array is extracted, and a site in a later subcircuit is not read} -body {
+    extracted_rows::array_form [file join $cases pout spec pout tt_temp_27.0 cells.spice]
+} -result extracted
+
+test form-2 {an array of sites and cells is the schematic} -body {
+    extracted_rows::array_form [file join $cases schematic spec schematic tt cells.spice]
+} -result schematic
+
+test fail-1 {a run on the schematic array fails} -body {
     extracted_rows::bench $cases schematic spur_vdd18
-} -returnCodes error -match glob -result {*ran on the schematic netlist*}
+} -returnCodes error -result {schematic: the run holds the schematic array}
 
 test fail-2 {a value that is not a number fails} -body {
     extracted_rows::bench $cases garbled spur_vdd33
@@ -46,7 +54,7 @@ test fail-2 {a value that is not a number fails} -body {
 
 test fail-3 {a run without its log fails} -body {
     extracted_rows::bench $cases no_log spur_vdd33
-} -returnCodes error -match glob -result {*0 run logs*}
+} -returnCodes error -match glob -result {*no such log}
 
 test fail-4 {a bench that did not run fails} -body {
     extracted_rows::record $cases 0d8643d {pout:pout_full ripple18:spur_vdd18}
@@ -63,5 +71,13 @@ test fail-6 {a run without the row named fails, as a failed run writes none} -bo
 test fail-7 {a bench without its row fails} -body {
     extracted_rows::record $cases 0d8643d pout
 } -returnCodes error -result {'pout' is not a bench and a row}
+
+test fail-8 {a netlist without the array fails} -body {
+    extracted_rows::bench $cases no_array spur_vdd33
+} -returnCodes error -match glob -result {*no subcircuit dpa_array}
+
+test fail-9 {a bench without its run folder fails} -body {
+    extracted_rows::bench $cases no_run spur_vdd33
+} -returnCodes error -match glob -result {no_run: 0 run folders in *}
 
 cleanupTests

@@ -1,0 +1,3 @@
+* The cells of bench no_array
+.subckt dpa_driver IN LOG VDRV VSS
+.ends
