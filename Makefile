@@ -61,14 +61,15 @@ extracted-rows: all
 	rm -rf $(EXTRACTED_ROWS) && mkdir -p $(EXTRACTED_ROWS)
 	echo $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo +) > $(EXTRACTED_ROWS)/commit
 	@run() { \
+	  local code; \
 	  echo "running $$1 on the extracted array"; \
 	  signoff sim $(CONFIG) "$$@" --corner tt $(EXTRACTED_ARRAY) --out $(EXTRACTED_ROWS)/$$1 > $(EXTRACTED_ROWS)/$$1.log 2>&1; \
-	  status=$$?; echo "$$1 ended with status $$status"; [ $$status -le 1 ]; }; \
+	  code=$$?; echo "$$1 ended with status $$code"; [ $$code -le 1 ]; }; \
 	run inl & inl=$$!; \
-	status=0; \
-	for bench in "pout --at temp=27" ripple18 ripple33; do run $$bench || status=1; done; \
-	wait $$inl || status=1; \
-	exit $$status
+	failed=0; \
+	for bench in "pout --at temp=27" ripple18 ripple33; do run $$bench || failed=1; done; \
+	wait $$inl || failed=1; \
+	exit $$failed
 	tclsh scripts/extracted_rows.tcl $(EXTRACTED_ROWS) $$(cat $(EXTRACTED_ROWS)/commit) \
 	  pout:pout_full inl:inl ripple18:spur_vdd18 ripple33:spur_vdd33 > $(EXTRACTED_ROWS)/figures.txt
 	cat $(EXTRACTED_ROWS)/figures.txt
