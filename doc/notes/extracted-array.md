@@ -50,3 +50,55 @@ The array_inl row is met at every corner, with little margin at ss. The LSB ampl
 ## Still open
 
 The drawn switching nets still carry two to three times their device load. The cell timing rows (equal gate delay across weights, conduction 35 to 40 %) are judged on the schematic only. In the scratch run the extracted gate pulse is 26 % of the period, below the conduction row, and its half-level delay after LOG is 331 ps in both the one-unit and the eight-unit cell. The rail current of the extracted array alone exceeds the 4.5 mA that the design gives all cell and driver logic. A shorter slice template, or a NAND and gate inverter sized for the drawn load within that current, is still needed. Until then the whole-circuit benches run on the schematic halves, and signoff/pending holds the extracted whole-circuit rows. The array_inl row has left that list, because it is met on the extraction at every corner.
+
+## Whole circuit on the extracted array
+
+dubhe_polar_core holds the sites and cells of both halves as one instance, xarray of dpa_array, beside the two carrier pre-drivers (xdriverp and xdrivern), the bias, the driver supply and the line buffers. signoff/dubhe_polar.toml names dpa_array as a cell whose netlist comes from three variables, so that one set of benches serves both forms of the array.
+
+| Form | Netlist | Variables | Used by |
+|---|---|---|---|
+| schematic with estimated wiring | spice/dpa_array_wired.spice | the defaults | every whole-circuit bench in CI, and the transistor run of the model bench |
+| extraction | build/array/dpa_array_merged.spice | `array_schematic=spice/dpa_array.spice`, `array_layout=build/layout/dpa_array.mag`, `array_extracted=build/array/dpa_array_merged.spice` | `make extracted-rows` |
+
+spice/dpa_array_wired.spice holds the same sites and cells as spice/dpa_array.spice, with the same instance names, and adds the wire estimates that the core and the two dpa_half instances carried before: 40 fF on each decode line, 120 fF on GCLK, 35 fF on each enable wire, and four RC sections on each carrier line (5 ohm and 25 fF) and drain line (0.3 ohm and 20 fF). The drawn array carries those wires itself, so the extraction is used with none of them. spice/dpa_half.spice stays for the model bench's tables and the mismatch bench, which read it.
+
+The CI figures do not move with the schematic form. On commit 85f7a79, `signoff sim signoff/dubhe_polar.toml pout --corner tt --at temp=27` gave 9.1437 dBm and 48.954 mW (9.14 dBm and 49.0 mW in the CI run of commit e6ec2dc), and `signoff sim signoff/dubhe_polar.toml pdcurrent --corner ff` gave 3.051 uA (3.05 uA in CI).
+
+signoff renames an inner net of the extracted array (xarray.xcellp0.g becomes xarray.xcellp0_g) only where its path begins with the array's instance. The pout, pdcurrent and function benches therefore set an ngspice variable to the path below the core (`set gate_p0 = xarray.xcellp0.g`) and read `v(xcore.$gate_p0)`. The function bench writes the 36 gates as gate_p0 to gate_nl0 and takes the carriers at the pre-driver outputs, v(xdut.xcore.logp) and v(xdut.xcore.logn), which exist in both forms.
+
+### Running the extracted rows
+
+```
+make extracted-rows
+```
+
+The target runs, on the extraction at tt, the benches of the four rows that the specification judges on the extracted array: pout at 27 C, inl, ripple18 and ripple33. inl runs in one lane and the other three in turn in a second lane, so at most two ngspice processes run at a time. Each bench writes its own folder under build/extracted_rows, and build/extracted_rows/figures.txt receives every row of the four runs with its CPU time and the commit that the runs started on (marked with + if the tree held changes). signoff sim exits 1 for a row that misses its limit as well as for a failed run, so the target stops on a higher status, and scripts/extracted_rows.tcl fails when a run wrote no figure for its row or when its netlist holds the schematic array.
+
+### First record on the extraction
+
+`make extracted-rows` ran twice with the layout of commit 0d8643d and its extraction, first on commit 855dd12, whose recipe mistook a missed row for a failed run and stopped before the record, and then on commit 8bfe424, which wrote build/extracted_rows/figures.txt. Both runs gave the same figures to every printed digit. The schematic column is the CI run of commit e6ec2dc on the schematic array.
+
+| Row | Limit | Extracted, tt | Schematic, tt (CI) |
+|---|---|---|---|
+| Output power at full code, 27 C (pout_full) | at least 8 dBm | -8.35 dBm | 9.14 dBm |
+| DC power at full code (pdc_full) | at most 60 mW | 43.2 mW | 49.0 mW |
+| Amplitude INL (inl) | at most 2 LSB | 132.5 LSB, worst at code 80, LSB 0.141 mV | 0.16 LSB |
+| Spur from ripple on VDD18 (spur_vdd18) | at most -45 dBc | -41.9 dBc | -70.3 dBc |
+| Spur from ripple on VDD33 (spur_vdd33) | at most -45 dBc | -39.5 dBc | -64.4 dBc |
+
+The extracted figures follow from the weak cells that the array bench shows above. In the extracted pout run the gate of P cell 0 is above half its swing for 25.7 % of the period (37.1 % on the schematic array in the pout run of commit 85f7a79), and the switching nets draw 11.1 mA from VDRV (4.4 mA on the schematic), which pulls VDRV to 1.631 V against 1.719 V. The carrier at full code is therefore 17.5 dB below the schematic's, and the ripple rows read their sidebands against a carrier that is weaker in the same way. The absolute size of the sidebands was not compared between the two forms.
+
+The INL run shows a second effect. Read from the run's waveform with inl::pairs of scripts/inl.tcl, the carrier at the load is already 68.6 mV at code 0 and only 105.3 mV at code 120, and it falls from 85.4 mV at code 56 to 63.7 mV at code 80 before it rises again. An output at code 0 that is this large, and a dip of this kind, fit a fixed carrier coupled to the drains at another phase than the cells' current. The extraction holds 9.3 fF from LOGP to OUTP (and from LOGN to OUTN) on their own, but where the rest of the coupling lies has not been traced. The best-fit line through the 23 codes has an LSB of 0.141 mV, against which the dip is 132 LSB.
+
+### Simulation time
+
+The table gives the CPU time per simulated nanosecond of each run, from the `Total analysis time` of its log. The extracted runs are those of commits 855dd12 and 8bfe424. The only schematic run measured beside them is pout (`signoff sim signoff/dubhe_polar.toml pout --corner tt --at temp=27` on commit 85f7a79), and the other schematic figures are the CI averages over the three corners of commit e6ec2dc, taken with all 8 cores loaded.
+
+| Bench | Simulated ns | Extracted, tt, CPU s per ns | Schematic, CPU s per ns |
+|---|---|---|---|
+| pout | 79.45 | 4.54 and 4.79 | 3.84 at tt (5.4 in CI) |
+| inl | 363 | 3.87 and 3.04 | 4.6 in CI |
+| ripple18 | 155 | 3.31 and 2.53 | 2.35 in CI |
+| ripple33 | 155 | 3.55 and 2.03 | 2.54 in CI |
+
+The four extracted runs took 2189 s of CPU in the second record and 2830 s in the first, and the second record ended 21 minutes after it started. The extracted pout run cost 1.2 to 1.25 times the schematic run at tt under a similar load. The same bench cost up to 1.75 times as much in one record as in the other, because other simulations shared the cores, so for inl and the ripple benches the extracted cost cannot be told apart from the schematic's. The extracted cells switch little, so these runs do not show what a working extraction will cost.
