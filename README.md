@@ -144,6 +144,7 @@ You need the tools of this machine: ngspice, xschem, Magic, KLayout, Yosys, Icar
 | `make check` | builds everything, runs the unit tests and signs off both configurations |
 | `make layout` | draws the array into build/layout |
 | `make extracted` | extracts the drawn array and merges its parallel units |
+| `make extracted-rows` | runs pout, inl, ripple18 and ripple33 at tt on the extracted array in the whole circuit, and writes their figures to build/extracted_rows/figures.txt |
 | `make layout-picture` | writes the pictures of the drawn array |
 | `make flow` | runs the stock OpenROAD flow on dubhe_ctrl in build/flow |
 | `make flow-picture` | writes doc/dubhe_ctrl_flow.png from the flow's GDS |
