@@ -90,6 +90,22 @@ The extracted figures follow from the weak cells that the array bench shows abov
 
 The INL run shows a second effect. Read from the run's waveform with inl::pairs of scripts/inl.tcl, the carrier at the load is already 68.6 mV at code 0 and only 105.3 mV at code 120, and it falls from 85.4 mV at code 56 to 63.7 mV at code 80 before it rises again. An output at code 0 that is this large, and a dip of this kind, fit a fixed carrier coupled to the drains at another phase than the cells' current. The extraction holds 9.3 fF from LOGP to OUTP (and from LOGN to OUTN) on their own, but where the rest of the coupling lies has not been traced. The best-fit line through the 23 codes has an LSB of 0.141 mV, against which the dip is 132 LSB.
 
+### Tolerance check
+
+The deck that signoff wrote for the extracted pout run of commit 8bfe424 was run once more in ngspice, in a copy of its folder with its netlist and .spiceinit, with reltol 1e-3 in place of the bench's 5e-3. The power figures hold, and the settling figures do not.
+
+| Figure | reltol 5e-3 | reltol 1e-3 |
+|---|---|---|
+| pout_dbm | -8.348 | -8.323 |
+| pdc_mw | 43.23 | 43.25 |
+| vdrain_peak_v | 3.443 | 3.445 |
+| duty_pct | 25.70 | 25.57 |
+| vdrv_ma | 11.075 | 11.076 |
+| settled_pct | 1.26 | 0.96 |
+| settled_mrad | 3.76 | 2.95 |
+
+VDRV moved by 0.45 mV between the first and last 20 ns of the window (1.6305 V and 1.6310 V) in both runs. The settled amplitude and phase move by a quarter between the two tolerances, so on the extraction they are not yet figures to judge, as on the schematic array before. The run at reltol 1e-3 took 335 s of CPU, 4.22 s per simulated ns.
+
 ### Simulation time
 
 The table gives the CPU time per simulated nanosecond of each run, from the `Total analysis time` of its log. The extracted runs are those of commits 855dd12 and 8bfe424. The only schematic run measured beside them is pout (`signoff sim signoff/dubhe_polar.toml pout --corner tt --at temp=27` on commit 85f7a79), and the other schematic figures are the CI averages over the three corners of commit e6ec2dc, taken with all 8 cores loaded.
