@@ -104,7 +104,7 @@ The deck that signoff wrote for the extracted pout run of commit 8bfe424 was run
 | settled_pct | 1.26 | 0.96 |
 | settled_mrad | 3.76 | 2.95 |
 
-VDRV moved by 0.45 mV between the first and last 20 ns of the window (1.6305 V and 1.6310 V) in both runs. The settled amplitude and phase move by a quarter between the two tolerances, so on the extraction they are not yet figures to judge, as on the schematic array before. The run at reltol 1e-3 took 335 s of CPU, 4.22 s per simulated ns.
+VDRV moved by 0.45 mV between the first and last 20 ns of the window (1.6305 V and 1.6310 V) in both runs. The settled amplitude and phase move by a quarter between the two tolerances, so on the extraction they are not yet figures to judge. The run at reltol 1e-3 took 335 s of CPU, 4.22 s per simulated ns.
 
 ### Simulation time
 
