@@ -64,7 +64,7 @@ spice/dpa_array_wired.spice holds the same sites and cells as spice/dpa_array.sp
 
 The CI figures do not move with the schematic form. On commit 85f7a79, `signoff sim signoff/dubhe_polar.toml pout --corner tt --at temp=27` gave 9.1437 dBm and 48.954 mW (9.14 dBm and 49.0 mW in the CI run of commit e6ec2dc), and `signoff sim signoff/dubhe_polar.toml pdcurrent --corner ff` gave 3.051 uA (3.05 uA in CI).
 
-signoff renames an inner net of the extracted array (xarray.xcellp0.g becomes xarray.xcellp0_g) only where its path begins with the array's instance. The pout, pdcurrent and function benches therefore set an ngspice variable to the path below the core (`set gate_p0 = xarray.xcellp0.g`) and read `v(xcore.$gate_p0)`. The function bench writes the 36 gates as gate_p0 to gate_nl0 and takes the carriers at the pre-driver outputs, v(xdut.xcore.logp) and v(xdut.xcore.logn), which exist in both forms.
+signoff renames an inner net of the extracted array (xarray.xcellp0.g becomes xarray.xcellp0_g) only where its path begins with the array's instance. The pout, pdcurrent and function benches therefore set an ngspice variable to the path below the core (`set gate_p0 = xarray.xcellp0.g`) and read `v(xcore.$gate_p0)`. The function bench writes the 36 gates as gate_p0 to gate_nl0 and takes the carriers at the pre-driver outputs, v(xdut.xcore.logp) and v(xdut.xcore.logn), which exist in both forms. On the extraction, `signoff sim signoff/dubhe_polar.toml pdcurrent --corner tt` with the three variables of the table read 0.788 uA and drains of 0.112 V on all four probed cells, so those probes reach the extracted nets. The gate probe of pout is read on the extraction in the record below.
 
 ### Running the extracted rows
 
