@@ -62,9 +62,9 @@ dubhe_polar_core holds the sites and cells of both halves as one instance, xarra
 
 spice/dpa_array_wired.spice holds the same sites and cells as spice/dpa_array.spice, with the same instance names, and adds the wire estimates that the core and the two dpa_half instances carried before: 40 fF on each decode line, 120 fF on GCLK, 35 fF on each enable wire, and four RC sections on each carrier line (5 ohm and 25 fF) and drain line (0.3 ohm and 20 fF). The drawn array carries those wires itself, so the extraction is used with none of them. spice/dpa_half.spice stays for the model bench's tables and the mismatch bench, which read it.
 
-The CI figures do not move with the schematic form. On commit 85f7a79, `signoff sim signoff/dubhe_polar.toml pout --corner tt --at temp=27` gave 9.1437 dBm and 48.954 mW (9.14 dBm and 49.0 mW in the CI run of commit e6ec2dc), and `signoff sim signoff/dubhe_polar.toml pdcurrent --corner ff` gave 3.051 uA (3.05 uA in CI).
+The CI figures do not move with the schematic form. On commit 85f7a79, `signoff sim signoff/dubhe_polar.toml pout --corner tt --at temp=27` gave 9.1437 dBm and 48.954 mW (9.14 dBm and 49.0 mW in the CI run of commit e6ec2dc) and `signoff sim signoff/dubhe_polar.toml pdcurrent --corner ff` gave 3.051 uA (3.05 uA in CI), and on commit 8bfe424 `signoff sim signoff/dubhe_polar.toml function --corner tt` gave 0 errors in 15 714 checked pulses and cycles (0 in CI), with the gates and carriers read under their new names.
 
-signoff renames an inner net of the extracted array (xarray.xcellp0.g becomes xarray.xcellp0_g) only where its path begins with the array's instance. The pout, pdcurrent and function benches therefore set an ngspice variable to the path below the core (`set gate_p0 = xarray.xcellp0.g`) and read `v(xcore.$gate_p0)`. The function bench writes the 36 gates as gate_p0 to gate_nl0 and takes the carriers at the pre-driver outputs, v(xdut.xcore.logp) and v(xdut.xcore.logn), which exist in both forms. On the extraction, `signoff sim signoff/dubhe_polar.toml pdcurrent --corner tt` with the three variables of the table read 0.788 uA and drains of 0.112 V on all four probed cells, so those probes reach the extracted nets. The gate probe of pout is read on the extraction in the record below.
+signoff renames an inner net of the extracted array (xarray.xcellp0.g becomes xarray.xcellp0_g) only where its path begins with the array's instance. The pout, pdcurrent and function benches therefore set an ngspice variable to the path below the core (`set gate_p0 = xarray.xcellp0.g`) and read `v(xcore.$gate_p0)`. The function bench writes the 36 gates as gate_p0 to gate_nl0 and takes the carriers at the pre-driver outputs, v(xdut.xcore.logp) and v(xdut.xcore.logn), which exist in both forms. On the extraction, `signoff sim signoff/dubhe_polar.toml pdcurrent --corner tt` with the three variables of the table, on commit 579d670, read 0.788 uA and drains of 0.112 V on all four probed cells, so those probes reach the extracted nets. The gate probe of pout is read on the extraction in the record below.
 
 ### Running the extracted rows
 
