@@ -146,10 +146,11 @@ proc slot_width {template channel net} {
 }
 
 # Draw one leaf cell
-# spec holds: p and n (one device or - per column), hv (a last nfet of its own
-# column), ties (pfet and nfet body nets), full (nets whose tracks reach both
-# edges), join (nets that reach both edges on one line only, with m4 or the channel
-# of that line), right (net and channel of a track that reaches the right edge),
+# spec holds: p and n (one device or - per column), hv (nfets after the last column,
+# each in its own guard ring), ties (pfet and nfet body nets), full (nets whose tracks
+# reach both edges), join (nets whose jumpers are placed first, with the channel of
+# their line, where a strap net's nfet pads reach the bottom channel as well),
+# right (net and channel of a track that reaches the right edge),
 # straps (nets whose pads reach the middle channel on m1), jogs (strap nets whose
 # gate is joined to the strap by m1 at the height of its slot), access (m3 lines
 # with their extent) and the template.
@@ -206,9 +207,10 @@ proc leaf {cellname spec} {
         }
     }
     set hvRight $rowEnd
-    if {[dict exists $spec hv]} {
-        lassign [dict get $spec hv] name model w l left gate rightNet
-        set xc [expr {$rowEnd + 0.9 + [half_width $model $l]}]
+    set hvDevices [expr {[dict exists $spec hv] ? [dict get $spec hv] : {}}]
+    foreach device $hvDevices {
+        lassign $device name model w l left gate rightNet
+        set xc [expr {$hvRight + 0.9 + [half_width $model $l]}]
         set name ${cellname}_$name
         place_device $name $model $w $l $xc $nEdge
         set offset [pad_offset $model $l]
@@ -221,6 +223,7 @@ proc leaf {cellname spec} {
         set ring [expr {$nEdge + 1.655 - 2.31}]
         mcon [expr {$xc - 0.8}] $ring
         lappend pads [list ring $columns [expr {$xc - 0.8}] $nTie 0]
+        incr columns
     }
 
     # Group facing pads of one net into bars
@@ -423,7 +426,6 @@ proc leaf {cellname spec} {
     # Join the channels of a net with an m3 jumper over the devices
     # A jumper keeps clear of the vias of its own net, so that no via2 stands on a via1.
     set jumpers {}
-    set jumperOf [dict create]
 
     # Place the jumpers of joined nets first, in their order, so that they sit nearest their vias
     set order {}
@@ -446,17 +448,12 @@ proc leaf {cellname spec} {
             lappend places [expr {0.5 + 0.05 * $k}]
         }
 
-        # Try a joined net's jumper from the middle of its vias outwards, to keep its tracks
-        # short. A net joined on m4 switches every period, so its jumper keeps 1.4 um from
-        # every other jumper.
+        # Try a joined net's jumper from the middle of its vias outwards, to keep its tracks short
         set pitch 0.7
         if {$net in $joined} {
             set centre [expr {([tcl::mathfunc::min {*}$vias] + [tcl::mathfunc::max {*}$vias]) / 2.0}]
             set distances [lmap x $places {list [expr {abs($x - $centre)}] $x}]
             set places [lmap pair [lsort -real -index 0 $distances] {lindex $pair 1}]
-        }
-        if {[list $net m4] in $joinLines} {
-            set pitch 1.4
         }
         foreach x $places {
             set clear 1
@@ -485,7 +482,6 @@ proc leaf {cellname spec} {
             dict set tracks $net $channel [concat $xs $x]
         }
         rect metal3 [expr {$x - 0.2}] [expr "min([join $ys ,]) - 0.2"] [expr {$x + 0.2}] [expr "max([join $ys ,]) + 0.2"]
-        dict set jumperOf $net [list $x [expr "min([join $ys ,])"] [expr "max([join $ys ,])"] $ys]
     }
     set x [expr {max($rowEnd, $hvRight) + 0.1}]
     set height [dict get $t height]
@@ -537,53 +533,7 @@ proc leaf {cellname spec} {
             if {[list $net $channel] in $right} {
                 set x2 $width
             }
-            if {[list $net $channel] in $joinLines} {
-                set x1 0
-                set x2 $width
-            }
             rect metal2 $x1 [expr {$yt - $w / 2.0}] $x2 [expr {$yt + $w / 2.0}]
-        }
-    }
-
-    # Join the units on m4
-    # The lines stand evenly over the span that every jumper crosses, at least 2 um
-    # apart, so that the switching nets of a slice couple little to each other.
-    set m4Nets {}
-    foreach pair $joinLines {
-        lassign $pair net line
-        if {$line eq "m4"} {
-            lappend m4Nets $net
-        }
-    }
-    if {[llength $m4Nets] > 0} {
-        set low 0
-        set high $height
-        foreach net $m4Nets {
-            if {![dict exists $jumperOf $net]} {
-                error "$cellname: net $net has no jumper to join on m4"
-            }
-            lassign [dict get $jumperOf $net] x y1 y2
-            set low [expr {max($low, $y1 + 0.4)}]
-            set high [expr {min($high, $y2 - 0.4)}]
-        }
-        set step [expr {($high - $low) / [llength $m4Nets]}]
-        if {$step < 2.0} {
-            error "$cellname: no room for the m4 lines of $m4Nets between $low and $high"
-        }
-        set k 0
-        foreach net $m4Nets {
-            lassign [dict get $jumperOf $net] x y1 y2 ys
-            set y [expr {round(($low + ($k + 0.5) * $step) * 20.0) / 20.0}]
-
-            # Keep the via3 off the via2 of its own jumper
-            foreach yv [lsort -real $ys] {
-                if {abs($y - $yv) < 0.4} {
-                    set y [expr {$yv + 0.4}]
-                }
-            }
-            via3 $x $y
-            rect metal4 0 [expr {$y - 0.2}] $width [expr {$y + 0.2}]
-            incr k
         }
     }
 
@@ -650,9 +600,9 @@ dict set site template [template \
     {ROWF ROWS COLN CLK PD ckb m mb s sb} \
     {VDD18 a enb ckb m mb s sb ENS} {} 1.68 5.04]
 
-# Cell: LOG flip-flop and enable buffer, then one slice per unit
+# Cell: LOG flip-flop and enable buffer, then the group of its units
 # The two share one template, so that the carrier, rail, cascode and drain tracks of a
-# row of cells run on through every flip-flop and slice. A slot names one net of each.
+# row of cells run on through every flip-flop and group. A slot names one net of each.
 set flop [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT} right {{enp middle}} p [list \
     [list XMP1 $pfet 0.84 0.15 logb LOG VDRV] \
     [list XMP2 $pfet 1.68 0.15 VDRV ENS mpu] \
@@ -678,12 +628,12 @@ set flop [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT} right {{enp m
     [list XMN10 $nfet 0.42 0.15 VSS sb shn] \
     [list XMN8 $nfet 0.84 0.15 s logb spd] \
     [list XMN12 $nfet 0.84 0.15 VSS s enp]] access {{ENS inset}}]
-# The columns of the slice keep each chain together, and the dummy chain is mirrored
+# The columns of a unit group keep each chain together, and the dummy chain is mirrored
 # so that its inverter stands next to the dummy load that it drives. The outputs of
 # both NANDs and both inverters face each other across one gap, where one m1 strap
 # joins the pfet and nfet drains.
-set unit [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT enp gx dx d} straps {gn g dn gd} jogs gd \
-    join {{gn middle} {dn middle} {g middle} {gd bottom} {en top} {enb top}} p [list \
+set unit [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT enp} straps {gn g dn gd} jogs gd \
+    join {{gd bottom} {en top} {enb top}} p [list \
     [list XMP13 $pfet 0.84 0.15 enb enp VDRV] \
     [list XMP21 $pfet 0.84 0.15 VDRV enb en] \
     [list XMP15 $pfet 0.42 0.15 VDRV en gn] \
@@ -703,16 +653,50 @@ set unit [dict create ties {VDRV VSS} full {LOG VDRV VSS VCAS OUT enp gx dx d} s
     [list XMN23 $nfet 0.42 0.15 gd dn VSS] \
     [list XMN19 $nfet 0.42 0.15 dn LOG dx] \
     [list XMN20 $nfet 0.42 0.15 dx enb VSS]] hv [list XMN18 $nhv 3 0.5 d VCAS OUT] access {}]
+
+# Repeat each column of the unit once per unit
+# Every other copy is drawn with its source and drain swapped, so that facing pads
+# carry one net and share an m1 bar. With an even count the dummy NAND (XMP19 and
+# XMN19) starts swapped, because the outer pads of the dummy inverter are then gd
+# on both sides and the first NAND pad must not bring dn into the same gap.
+proc unit_group {unit units} {
+    set swapStart [expr {$units % 2 == 0 ? {XMP19 XMN19} : {}}]
+    set group $unit
+    foreach row {p n} {
+        set columns {}
+        foreach device [dict get $unit $row] {
+            for {set k 0} {$k < $units} {incr k} {
+                if {$device eq "-"} {
+                    lappend columns -
+                    continue
+                }
+                lassign $device name model w l left gate right
+                if {($k % 2) ^ ($name in $swapStart)} {
+                    lassign [list $right $left] left right
+                }
+                lappend columns [list ${name}_$k $model $w $l $left $gate $right]
+            }
+        }
+        dict set group $row $columns
+    }
+    lassign [dict get $unit hv] name model w l left gate right
+    set cascodes {}
+    for {set k 0} {$k < $units} {incr k} {
+        lappend cascodes [list ${name}_$k $model $w $l $left $gate $right]
+    }
+    dict set group hv $cascodes
+    return $group
+}
 set cellTemplate [template \
     {OUT VSS {enb logb} {en m} {gx mb} {dx s} {d sb} enp {mpd gn} {mhn g} {spd gd} {shn dn}} \
     {enp {enb ENS} LOG {en logb} {gd m} {gn mb} {dn s} {g sb} VCAS} \
     {VDRV {gn logb} {g m} {gd mb} {dn s} {en sb} {enb enp}} {OUT} 0.84 1.68]
 dict set flop template $cellTemplate
 
-# Give the slice its own channels
+# Give the unit groups their own channels
 # The row tracks keep the heights of the flip-flop. The local en track moves below
-# enp, so that g, which switches with LOG, can join the units on the line next to
-# LOG. dn and gn follow at about 0.6 um spacing, and gd joins on the bottom channel,
+# enp, so that g, which switches with LOG, runs on the line next to LOG. dn and gn
+# follow at about 0.6 um spacing, and gd joins its straps on the bottom channel,
 # about 1.2 um from its neighbours. The jog of gd stands below enp.
 set unitTemplate $cellTemplate
 set middle [lrange [dict get $cellTemplate middle] 0 2]
@@ -730,8 +714,12 @@ dict set unit template $unitTemplate
 # Draw the leaves
 set siteLeaf [leaf dpa_site $site]
 set flopLeaf [leaf dpa_cell_flop $flop]
-set unitLeaf [leaf dpa_cell_unit $unit]
-foreach {name leaf} [list site $siteLeaf flip-flop $flopLeaf unit $unitLeaf] {
+set groupLeaf [dict create]
+foreach units {8 4 2 1} {
+    dict set groupLeaf $units [leaf dpa_cell_units$units [unit_group $unit $units]]
+}
+foreach {name leaf} [list site $siteLeaf flip-flop $flopLeaf {8 units} [dict get $groupLeaf 8] \
+        {1 unit} [dict get $groupLeaf 1]] {
     puts [format "%s %.2f x %.2f um" $name [dict get $leaf width] [dict get $leaf height]]
 }
 
@@ -741,10 +729,7 @@ foreach units {8 4 2 1} {
     load dpa_cell$units
     box 0 0 0 0
     getcell dpa_cell_flop child 0 0 parent 0 0
-    for {set k 0} {$k < $units} {incr k} {
-        set x [expr {[dict get $flopLeaf width] + $k * [dict get $unitLeaf width]}]
-        getcell dpa_cell_unit child 0 0 parent [u $x] 0
-    }
+    getcell dpa_cell_units$units child 0 0 parent [u [dict get $flopLeaf width]] 0
     foreach {net channel} {LOG middle VCAS middle VDRV top VSS bottom OUT bottom} {
         pin $net metal2 0.3 [slot_y $cellTemplate $channel $net]
     }
@@ -765,7 +750,7 @@ if {[dict get $siteLeaf height] > 2 * $pitch - 1.0} {
 }
 set top [expr {[llength $rows] * $pitch}]
 set siteWidth [dict get $siteLeaf width]
-set cellWidth [expr {[dict get $flopLeaf width] + 8 * [dict get $unitLeaf width]}]
+set cellWidth [expr {[dict get $flopLeaf width] + [dict get $groupLeaf 8 width]}]
 set sitePin [dict get $siteLeaf lines]
 set flopEns [dict get $flopLeaf lines ENS]
 
@@ -803,7 +788,7 @@ set r 0
 foreach entry $rows {
     set y [expr {$r * $pitch}]
     set units [expr {[string index $entry 0] eq "t" ? 8 : 1 << [string range $entry 1 end]}]
-    set width [expr {[dict get $flopLeaf width] + $units * [dict get $unitLeaf width]}]
+    set width [expr {[dict get $flopLeaf width] + [dict get $groupLeaf $units width]}]
     set pair [expr {$r % 2}]
     set yPair [expr {$y - $pair * $pitch}]
     set xSite [expr {$pair * $siteWidth}]
