@@ -687,6 +687,7 @@ proc unit_group {unit units} {
     dict set group hv $cascodes
     return $group
 }
+
 set cellTemplate [template \
     {OUT VSS {enb logb} {en m} {gx mb} {dx s} {d sb} enp {mpd gn} {mhn g} {spd gd} {shn dn}} \
     {enp {enb ENS} LOG {en logb} {gd m} {gn mb} {dn s} {g sb} VCAS} \

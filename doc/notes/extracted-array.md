@@ -2,7 +2,7 @@
 
 signoff/dpa_array.toml signs the drawn array off on its own extraction with the parallel units merged. `make extracted` runs `signoff extract` on the configuration and then scripts/merge_units.tcl, which merges each set of equal parallel units into one device with m: 2050 devices against 6194 before the merge. signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance. The unmerged extraction was not simulated: a 42 ns run of it was stopped after 24 minutes, at least six times as long as the merged run.
 
-## Wiring of the unit slice
+## Wiring of a unit
 
 Up to commit 534ffa0 every internal net of a unit slice (enb, en, gn, gx, g, dn, dx, gd, d) ran on an m2 track at minimum pitch through each channel that it used, over the whole length of its cell. Each of them carried 17 to 20 fF per unit, ten to twenty times its device load, and no cell gate switched on the extraction. Commit 0f6a4f6 kept each net local and joined the units on one line per net, gn, g, dn and gd on m4 lines over the slice. Each of the four still ran from the bottom channel to the top channel on an m3 jumper 12 um long, and each m4 line crossed the whole 15 um slice over the tracks below it.
 
@@ -21,7 +21,7 @@ The table gives the wiring capacitance of each net, summed over the capacitors o
 
 LOGP, the carrier line of the P half with its 127 units, 18 flip-flops and bus, holds 975 fF against 896 fF at 0f6a4f6 (LOGN 976 fF), because the g line now runs beside LOG. The whole array holds 20.36 pF of wiring, against 21.66 pF at 0f6a4f6.
 
-The four nets stay above the 3 fF per unit that the slice was aimed at. In the one-unit cell the largest shares are these:
+At 1e90fe2 the four nets stayed above the 3 fF per unit that the slice was aimed at. In the one-unit cell the largest shares were these:
 
 | Net | Largest shares |
 |---|---|
@@ -30,7 +30,7 @@ The four nets stay above the 3 fF per unit that the slice was aimed at. In the o
 | dn | gn 0.93 fF, g 0.92 fF, ground 0.79 fF, VDRV 0.60 fF, gd 0.53 fF, LOG 0.44 fF |
 | gd | ground 1.73 fF, d 0.56 fF, dn 0.53 fF |
 
-Most of this is the join line itself. Each line crosses the 15.04 um width of the slice, and Magic's rules give such a line about 1.1 fF of fringe to the substrate and about 0.9 fF to each line 0.6 um beside it, even when that line is quiet. The middle channel holds only 2.3 um between LOG and VCAS for three lines, and the bottom channel holds gd alone. The g line is placed beside LOG on purpose: the two switch in the same direction while the unit is on, so that share draws little charge from VDRV. About 3 fF per net therefore needs a narrower slice. The ten device columns take 11 um of the width, and the cascode (XMN18) with its guard ring and spacing takes the other 4 um. Placing the cascode under the nfet row, next to its OUT and d tracks, should give a slice of about 11.3 um and join lines a quarter shorter. That layout was not drawn.
+Most of this was the join line itself. Each line crossed the 15.04 um width of the slice, and Magic's rules give such a line about 1.1 fF of fringe to the substrate and about 0.9 fF to each line 0.6 um beside it, even when that line is quiet. The g line is placed beside LOG on purpose: the two switch in the same direction while the unit is on, so that share draws little charge from VDRV.
 
 The slice reached this form in five steps, each measured on the one-unit cell of the array extraction. Only the last was committed.
 
@@ -44,26 +44,49 @@ The slice reached this form in five steps, each measured on the one-unit cell of
 
 The last step raises the sum of the four nets from 18.3 fF to 18.6 fF. It was kept because 1.5 fF of g now lies on LOG, which moves with g, and gn loses 0.7 fF of its share on LOG, which moves against gn, so VDRV should supply less charge in each period. Only the last step was simulated, so that gain is reasoned, not measured.
 
+### Unit groups
+
+Commit 3e94841 stops drawing a cell as K repeated slices. The K units of a cell form one group in which the K copies of each device stand side by side in the order of the chain, as the array layout note describes. Each switching net then runs only from its drivers to its loads over the columns of two or three devices, and no line crosses the group to reach the next unit. The straps, the m1 turns to the next gate and the heights of the lines are those of 1e90fe2, and the schematic and device sizes are unchanged. gx, dx, d, en and enb no longer run through the whole cell either.
+
+The table gives the same sums for 3e94841.
+
+| Net | One unit | Eight units | Per unit of eight |
+|---|---|---|---|
+| gn | 2.99 fF | 21.79 fF | 2.72 fF |
+| g | 1.93 fF | 12.61 fF | 1.58 fF |
+| dn | 3.01 fF | 21.40 fF | 2.68 fF |
+| gd | 2.06 fF | 12.70 fF | 1.59 fF |
+| en | 5.41 fF | 20.49 fF | 2.56 fF |
+| enb | 10.86 fF | 58.75 fF | 7.34 fF |
+
+LOGP holds 825 fF and LOGN 826 fF, and the whole array 15.15 pF of wiring. The gn and g nets of all 254 units hold 1.10 pF, and dn and gd 1.09 pF.
+
+g and gd fall below 2 fF per unit in the group of eight, but gn and dn stay at 2.7 fF, and the one-unit cell keeps about 2 to 3 fF on each net. In P cell 0 the largest shares of gn are LOG 5.1 fF, g 4.3 fF, ground 3.8 fF, VDRV 3.3 fF and VCAS 2.1 fF, and those of dn are LOG 5.5 fF, ground 3.8 fF, gd 3.8 fF and VDRV 3.3 fF. The one-unit cell carries about as much as each unit of the cell of eight, so these shares come from the part of each net that every unit needs, not from joining the units. A pair of NAND copies joins its nfet and pfet drains with one m1 strap of about 6.5 um across the middle channel, which runs 0.3 um beside the LOG gate stubs of both copies, and every inverter that gn or dn drives has a gate stub of about 5 um across the same channel beside the straps of its output. The channel is 5.9 um high because it holds the nine track slots of the flip-flop, whose template the group shares so that the row tracks line up. A lower figure for gn and dn therefore needs a lower middle channel in the flip-flop and the group alike, or the NAND drawn as one folded cell. Neither was drawn.
+
 ## Array bench on the extraction
 
 `signoff sim signoff/dpa_array.toml array --corner tt` gave an output at every code, with the layout of each commit extracted by `make extracted` and the bench of commit 3fdbac6. The ss and ff figures come from the same command with `--corner ss` and `--corner ff`, and the schematic figures from `--schematic`.
 
-| Figure | Corner | 0f6a4f6 | 1e90fe2 | Schematic |
-|---|---|---|---|---|
-| array_inl | tt | 0.4409 LSB, worst at code 0 | 0.2275 LSB, worst at code 32 | 0.3656 LSB, worst at code 120 |
-| array_inl | ss | 1.915 LSB, worst at code 0 | 0.9314 LSB, worst at code 120 | |
-| array_inl | ff | 0.0643 LSB, worst at code 32 | 0.0373 LSB, worst at code 7 | |
-| LSB amplitude (lsb_mv) | tt | 2.972 mV | 3.486 mV | 6.884 mV |
-| LSB amplitude (lsb_mv) | ss | 1.039 mV | 1.904 mV | |
-| LSB amplitude (lsb_mv) | ff | 4.490 mV | 4.803 mV | |
-| VDRV current at code 120 (vdrv_ma) | tt | 8.223 mA | 7.060 mA | 1.869 mA |
-| VDRV current at code 120 (vdrv_ma) | ss | 7.447 mA | 6.811 mA | |
-| VDRV current at code 120 (vdrv_ma) | ff | 8.584 mA | 7.169 mA | |
+| Figure | Corner | 0f6a4f6 | 1e90fe2 | 3e94841 | Schematic |
+|---|---|---|---|---|---|
+| array_inl | tt | 0.4409 LSB, worst at code 0 | 0.2275 LSB, worst at code 32 | 0.1169 LSB, worst at code 0 | 0.3656 LSB, worst at code 120 |
+| array_inl | ss | 1.915 LSB, worst at code 0 | 0.9314 LSB, worst at code 120 | 0.2914 LSB, worst at code 16 | |
+| array_inl | ff | 0.0643 LSB, worst at code 32 | 0.0373 LSB, worst at code 7 | 0.1144 LSB, worst at code 0 | |
+| LSB amplitude (lsb_mv) | tt | 2.972 mV | 3.486 mV | 5.665 mV | 6.884 mV |
+| LSB amplitude (lsb_mv) | ss | 1.039 mV | 1.904 mV | 4.960 mV | |
+| LSB amplitude (lsb_mv) | ff | 4.490 mV | 4.803 mV | 6.526 mV | |
+| VDRV current at code 120 (vdrv_ma) | tt | 8.223 mA | 7.060 mA | 4.784 mA | 1.869 mA |
+| VDRV current at code 120 (vdrv_ma) | ss | 7.447 mA | 6.811 mA | 4.815 mA | |
+| VDRV current at code 120 (vdrv_ma) | ff | 8.584 mA | 7.169 mA | 4.795 mA | |
 
-The bench prints vdrv_ma, the average current of the rail source over six carrier periods of code 120, the last code of the bench. To check the tolerances, the deck that signoff wrote for the tt run of 1e90fe2 was run again in ngspice with reltol 1e-3 in place of the bench's 2e-3 and read with `tclsh scripts/array_inl.tcl`. It gave 0.2280 LSB, 3.486 mV and 7.060 mA, against 0.2275 LSB, 3.486 mV and 7.060 mA. The same check on 0f6a4f6 gave 0.4412 LSB, 2.973 mV and 8.223 mA at tt and 1.9156 LSB, 1.0389 mV and 7.447 mA at ss.
+The bench prints vdrv_ma, the average current of the rail source over six carrier periods of code 120, the last code of the bench. To check the tolerances, the deck that signoff wrote for the tt run of 1e90fe2 was run again in ngspice with reltol 1e-3 in place of the bench's 2e-3 and read with `tclsh scripts/array_inl.tcl`. It gave 0.2280 LSB, 3.486 mV and 7.060 mA, against 0.2275 LSB, 3.486 mV and 7.060 mA. On 3e94841 it gave 0.1172 LSB, 5.665 mV and 4.783 mA, against 0.1169 LSB, 5.665 mV and 4.784 mA. The same check on 0f6a4f6 gave 0.4412 LSB, 2.973 mV and 8.223 mA at tt and 1.9156 LSB, 1.0389 mV and 7.447 mA at ss.
 
-The array_inl row is met at every corner, at ss by 1.07 LSB where 0f6a4f6 met it by 0.09 LSB. The LSB amplitude at tt is 51 % of the schematic's, and the rail current is 3.8 times as high. A 16 ns ngspice run of the tt deck that signoff wrote, with LSB0, ROWS0 and COLN0 held high so that the one-unit cells and thermometer cell 0 are on, shows the gate pulse. That run is a scratch run, not a bench of the project. In P cell 0 at 1e90fe2 the NAND output gn crosses its half level 112 ps after LOG does (129 ps at 0f6a4f6). The gate g crosses its half level 264 ps after LOG (331 ps), peaks at 1.64 V about 510 ps after LOG, and falls as soon as gn rises again. The gate pulse is 0.32 ns wide at its half level, 29 % of the period (0.29 ns and 26 %). The gate of the one-unit P cell L0 has the same delay and width within 1 ps. On the schematic the gate reaches VDRV 155 ps after LOG. The drawn charge of gn and g, about 9.7 fF per unit swung by 1.73 V at 0.9 GHz in 254 units, comes to about 3.8 mA, against 5.5 mA at 0f6a4f6. The measured rail current fell by 1.16 mA, less than the 1.7 mA of that estimate.
+At 1e90fe2 the array_inl row was met at every corner, at ss by 1.07 LSB where 0f6a4f6 met it by 0.09 LSB. The LSB amplitude at tt was 51 % of the schematic's, and the rail current 3.8 times as high. A 16 ns ngspice run of the tt deck that signoff wrote, with LSB0, ROWS0 and COLN0 held high so that the one-unit cells and thermometer cell 0 are on, shows the gate pulse. That run is a scratch run, not a bench of the project. In P cell 0 at 1e90fe2 the NAND output gn crossed its half level 112 ps after LOG did (129 ps at 0f6a4f6). The gate g crossed its half level 264 ps after LOG (331 ps), peaked at 1.64 V about 510 ps after LOG, and fell as soon as gn rose again. The gate pulse was 0.32 ns wide at its half level, 29 % of the period (0.29 ns and 26 %). The gate of the one-unit P cell L0 had the same delay and width within 1 ps. On the schematic the gate reaches VDRV 155 ps after LOG.
+
+At 3e94841 the array_inl row is met at every corner, at ss by 1.71 LSB. At ff it rises from 0.037 LSB to 0.114 LSB, worst at code 0, which is still 1.89 LSB inside the row. The cause of that rise was not looked into. The LSB amplitude at tt is 82 % of the schematic's, and the rail current 2.6 times as high. The same scratch run on the deck of the tt run of 3e94841 shows a gate pulse with a flat top. In P cell 0 gn crosses its half level 89 ps after LOG, and g crosses it 181 ps after LOG, stays within 60 mV of the rail from about 290 ps to 450 ps after LOG, and falls when gn rises again. The pulse is 0.36 ns wide at its half level, 32.8 % of the period. Just before it falls, g is kicked to 1.85 V, 0.12 V above the rail, by the rising gn through the gate-drain capacitance of the inverter. P cell L0 gives 92 ps, 190 ps and 32.5 %.
+
+The drawn charge of gn and g, about 9.7 fF per unit in 254 units at 1e90fe2, swung by 1.73 V at 0.9 GHz, came to about 3.8 mA, against 5.5 mA at 0f6a4f6, and the measured rail current fell by 1.16 mA. At 3e94841 the 1.10 pF of gn and g in all units comes to about 1.7 mA, 2.1 mA less than at 1e90fe2, and the measured rail current fell by 2.28 mA.
 
 ## Still open
 
-The drawn switching nets still carry 3.9 to 5.1 fF per unit, about twice their device load, against the 3 fF that the slice was aimed at. The cell timing rows (equal gate delay across weights, conduction 35 to 40 %) are judged on the schematic only. In the scratch run the extracted gate pulse is 29 % of the period, below the conduction row, although its half-level delay after LOG is the same in the one-unit and the eight-unit cell. The rail current of the extracted array alone, 7.06 mA at tt, still exceeds the 4.5 mA that the design gives all cell and driver logic. A narrower slice, with the cascode under the nfet row, or a NAND and gate inverter sized for the drawn load within that current, is still needed. Until then the whole-circuit benches run on the schematic halves, and signoff/pending holds the extracted whole-circuit rows. The array_inl row stays off that list, because it is met on the extraction at every corner.
+In a cell of eight, gn and dn still carry 2.7 fF of drawn wiring per unit, against the 2 fF that the unit groups were aimed at, and every net of the one-unit cell stays near its device load. The rail current of the extracted array alone, 4.78 mA at tt, still exceeds the 4.5 mA that the design gives all cell and driver logic, and the LSB amplitude is 82 % of the schematic's. The cell timing rows (equal gate delay across weights, conduction 35 to 40 %) are judged on the schematic only. In the scratch run the extracted gate pulse is 32.8 % of the period, below the conduction row. A lower middle channel or a NAND drawn as one folded cell, or a NAND and gate inverter sized for the drawn load within the rail budget, is still needed. Until then the whole-circuit benches run on the schematic halves, and signoff/pending holds the extracted whole-circuit rows. The array_inl row stays off that list, because it is met on the extraction at every corner.
