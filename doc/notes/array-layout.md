@@ -106,4 +106,6 @@ tests/faults/layout_lsb_drain_open.patch leaves the drain track of the one-unit 
 | `signoff run signoff/dpa_array.toml --only drc,lvs,pex` | DRC in KLayout and Magic, LVS and extraction, in about a minute |
 | `make layout-picture` | writes doc/dpa_array.png and doc/dpa_array_row.png with layout/plot_layout.py |
 
+Run `make extracted` before the pex check. The check reads the merged netlist that `make extracted` writes, so after a change of the layout an older netlist gives the wiring of the old layout: the first check of commit 3e94841 reported the 20.36 pF of 1e90fe2.
+
 You can check a leaf alone by giving signoff a configuration whose cell is dpa_site, or dpa_cell8 with a schematic that wraps dpa_cell with units=8. Every leaf carries labels for that, which the array ignores because signoff reads labels of the top cell only.
