@@ -20,7 +20,7 @@ Device bypass stays off in every deck. With bypass=1 the high-impedance bias nod
 
 ## Runs with more Newton iterations
 
-Most runs take close to four Newton iterations a time point, but some take nearly twice as many, and they are the longest runs of CI. In the CI run of commit 6774ad2 these were the linearity bench at tt (7.05 a point against 3.80 and 4.20 at ss and ff), the wake-up bench at ff (7.20 against 4.10 and 4.67), the function bench at ff (6.61 against 4.40 and 4.81) and the stability bench at tt (11.85 against 3.11 and 3.56). The count is high from the first nanoseconds of such a run on, so it is not a late event in the run. The same deck at tt over its first 40 ns, run with plain `ngspice -b` in a copy of the CI run folder, gave:
+Most runs take close to four Newton iterations a time point, but some take nearly twice as many, and they are the longest runs of CI. In the CI run of commit 6774ad2 these were the linearity bench at tt (7.05 a point against 3.80 and 4.20 at ss and ff), the wake-up bench at ff (7.20 against 4.10 and 4.67), the function bench at ff (6.61 against 4.40 and 4.81) and the stability bench at tt (11.85 against 3.11 and 3.56). In the CI run of commit e6ec2dc the linearity run at tt took 181 821 iterations for 21 591 accepted points (8.4 a point, 2171 CPU s) against 4.5 at ss and 4.9 at ff. The same deck at tt over its first 40 ns, run with plain `ngspice -b` in a copy of the CI run folder, gave:
 
 | Options | Points | Iterations a point | CPU s |
 |---|---|---|---|
@@ -30,7 +30,70 @@ Most runs take close to four Newton iterations a time point, but some take nearl
 | rshunt=1e12 on every node | 2544 | 7.1 | 211 |
 | trtol=7 in place of 12 | 2530 | 6.9 | 168 |
 
-The run with trtol=7 placed exactly the same points with exactly the same iterations, so in this deck the step limit and the breakpoints set every step and the truncation error sets none. The extra iterations therefore come neither from trapezoidal ringing, nor from nodes that float between off devices, nor from steps that the error control stretches, and the cause is open. In the stability bench at tt the time goes into one low phase of the code clock, where every step of 8 ps or more fails to converge, and a run that starts from an operating point a few millivolts away passes through it at full steps (the note on the stability run time). The linearity run at tt differs in kind: it places about as many points as the run at ss, but each takes twice the iterations.
+The run with trtol=7 placed exactly the same points with exactly the same iterations. ngspice prints "Reducing trtol to 1 for xspice 'A' devices" in every deck with a d_cosim or bridge, so the trtol of the deck is not the one in force there. Neither trapezoidal ringing nor nodes that float between off devices explain the extra iterations. In the stability bench at tt the time goes into one low phase of the code clock, where every step of 8 ps or more fails to converge (the note on the stability run time). The linearity run at tt differs in kind: it places about as many points as the run at ss, but each takes twice the iterations.
+
+### Where the extra iterations start
+
+The decks below are copies of the run folders that `signoff sim signoff/dubhe_polar.toml inl --corner tt` (and `--corner ss`) wrote on commit 0d8643d, run with plain `ngspice -b` under the start-up file that signoff writes, with the stop time of `.tran` shortened. Iterations are the transient iterations of `rusage all`, per accepted time point. CPU times are not compared, because other runs shared the machine.
+
+| Deck | Stop time | Accepted points | Iterations a point |
+|---|---|---|---|
+| inl at tt | 10 ns | 600 | 4.30 |
+| inl at tt | 20 ns | 1145 | 6.20 |
+| inl at tt | 30 ns | 1696 | 7.55 |
+| inl at tt | 40 ns | 2246 | 8.21 |
+| inl at ss | 10 ns | 611 | 4.02 |
+| inl at ss | 40 ns | 2218 | 4.07 |
+
+The run at tt is normal for its first 10 ns and takes about 10 iterations a point from 20 ns on. Its operating point, after dynamic gmin stepping, holds all 18 site flip-flops set (node s at 1.8 V) and every cell enabled, so that both halves run at full code until the first falling CLK edge at 8.9 ns clears the sites and the cells drop out near 11 ns. The operating point at ss, found by true gmin stepping, leaves the sites near mid-rail and the cells off. The code of the linearity bench is 0 until the settle count ends, so this burst is an artefact of the starting state, and no figure is read before 150 ns.
+
+### Bisection at tt
+
+Every row is a 20 ns run of the tt deck. "Set start" is the tt deck with `.ic` holding the 18 site nodes s at 1.8 V and the 36 cell nodes s at 0 V in the operating point, which reproduces the burst of the plain deck, and "cleared start" holds the sites at 0 V and the cells at 1.5 V.
+
+| Change | Accepted points | Iterations a point |
+|---|---|---|
+| plain deck | 1145 | 6.20 |
+| abstol 1e-8 in place of 1e-10 | 1140 | 5.38 |
+| abstol 1e-6 | 1132 | 5.63 |
+| vntol 1e-3 in place of 1e-5 | 1141 | 5.18 |
+| itl4=5 | 1145 | 6.20, the same run to the iteration |
+| cleared start | 1202 | 4.52 |
+| sites alone cleared by `.ic` | 1177 | 4.48 |
+| set start | 1156 | 8.02 |
+| set start at ss | 1164 | 4.33 |
+| cleared start, cell nodes d at 0.8 V | 1129 | 4.49 |
+| cleared start, follower gate and reference at 1.94 V | 1138 | 4.44 |
+| cleared start, inner stack nodes of the cells at 0 V | 1127 | 4.54 |
+| cleared start, inner stack nodes of the sites at 0 V | 1193 | 4.44 |
+| set start, dpa_supply replaced by 1.62 V on VDRV | 1177 | 4.42 |
+| set start, balun replaced by 200 ohm a side | 1166 | 6.43 |
+| set start, follower gate held at 2.0 V | 1158 | 6.50 |
+| set start, replica gates held at 1.62 V | 1360 | 11.73 |
+| set start, cascode MNC shorted | 1140 | 4.26 |
+| set start, follower MNO replaced by a controlled source | 1210 | 4.47 |
+| set start, ideal capacitor of 1 pF, 100 fF, 30 fF or 1 aF on follower_drain | 1167 | 4.45 to 4.48 |
+| set start, 30 fF on follower_supply | 1217 | 4.65 |
+| set start, 30 fF on replica_top | 1148 | 8.13 |
+| set start, `.options cshunt=1e-18` | 1146 | 7.66 |
+| plain deck, cascode MNC shorted | 1127 | 4.24 |
+| plain deck, cascode as nfet_g5v0d10v5 of L 0.5 um | 1138 | 6.30 |
+| plain deck, cascode gate held at 3.29 V | 1142 | 5.92 |
+| plain deck, cascode body on its source | 1163 | 4.41 |
+| plain deck, follower body on its source | 1137 | 6.03 |
+| plain deck, cascode with its body resistor network off (rbodymod=0) | 1139 | 5.96 |
+
+The extra iterations need two things: the state that the full-code burst leaves behind, and the cascoded follower of dpa_supply with the cascode's body on VSS. Neither the drains of the cells, nor their inner stack nodes, nor the bias level alone carries that state, and the follower gate, the cascode gate and the model of the cascode device do not decide it. Tying the cascode body to its source, shorting the cascode, or replacing the follower each bring the run back to 4.3 to 4.5 iterations a point. The trap is fragile, as in the stalled stability run: an ideal capacitor of even 1 aF on the node between cascode and follower clears it in the set-start deck, but a 32 fF MIM capacitor at the same node left the plain deck at 7.74 iterations a point over 40 ns (2238 points, against 8.21). The device-level mechanism was not pinned down. The body resistor network of the cascode is not it, so what is left is its body effect or its junctions, with its source 2.8 V above its body at tt. The body of a native device lies in the substrate, so tying it to the source is no design option.
+
+### Bench change
+
+Every deck that includes the RTL logic (inl, function and wakeup) now starts from an operating point with the 18 site flip-flops cleared (`.ic` on node s of each dpa_site, in the digital inputs of the benches). The power-down pulse of those benches cannot clear them, because it forces the site outputs low without touching the latch.
+
+`signoff sim signoff/dubhe_polar.toml inl --corner tt` with this change on commit 0d8643d took 96 609 iterations for 21 405 accepted points (4.51 a point) and 817 s of transient analysis, against 181 821 iterations for 21 591 points (8.42 a point) and 2162 s in the CI run of commit e6ec2dc, which holds the same circuits. CI ran eight runs at once and this run shared the machine with fewer, so the iterations are the fairer measure of the saving. It read inl_lsb 0.1863, lsb_mv 6.7938 and worst code 120, against 0.1623, 6.8068 and 120 in CI. The amplitudes of the 22 non-zero codes of the two runs agree within 0.3 % (code 40 reads 0.27198 V against 0.27281 V), which is below the reltol of 5e-3 of the deck, and the fit of the line turns that into the 0.024 LSB between the two figures. The figure therefore moves with the starting state by about 0.02 LSB. No run with reltol tightened was made with this change.
+
+The change does not reach the other two slow runs, whose extra iterations come from other starting states (the wake-up bench starts in power-down, and the function bench runs full code after its settle count). With it, `signoff sim signoff/dubhe_polar.toml function --corner ff` took 168 412 iterations for 21 574 points (7.81 a point) against 8.44 in CI, and read 0 errors over 15 714 checked pulses (0 over 15 696 in CI). `signoff sim signoff/dubhe_polar.toml wakeup --corner ff` took 158 031 iterations for 17 789 points (8.88 a point) against 8.82 in CI, and read wakeup_ns and bias_settle_ns 575.56, final_mv 1066.1, tail_pct 0.178 and tail_mrad 0.553, against 575.56, 575.56, 1066.2, 0.030 and 0.846 in CI. Those decks run at reltol 1e-2, and the tail figures stay well inside their 0.5 % and 3 mrad. Both runs shared the machine with other work, so their CPU times (1616 s and 1438 s) are not compared with CI.
+
+Still open: the wake-up and function runs at ff and the stability run at tt. Their starting states were not bisected. The same cascoded follower is the first suspect, because changes at its cascode removed the extra iterations in both the plain and the set-start deck at tt.
 
 ## Runs of one CI
 
