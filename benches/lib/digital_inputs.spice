@@ -17,8 +17,8 @@ aclkmon [clk] [clkmon] clk_monitor
 * cells ran for the first 10 ns before the first CLK edge cleared them, and the rest of the run
 * then took twice the Newton iterations a time point. ngspice only warns about an .ic on a node
 * that does not exist, so rename these nodes wherever the sites move in the hierarchy.
-.ic v(xdut.xcore.xsite0.s)=0 v(xdut.xcore.xsite1.s)=0 v(xdut.xcore.xsite2.s)=0 v(xdut.xcore.xsite3.s)=0
-.ic v(xdut.xcore.xsite4.s)=0 v(xdut.xcore.xsite5.s)=0 v(xdut.xcore.xsite6.s)=0 v(xdut.xcore.xsite7.s)=0
-.ic v(xdut.xcore.xsite8.s)=0 v(xdut.xcore.xsite9.s)=0 v(xdut.xcore.xsite10.s)=0 v(xdut.xcore.xsite11.s)=0
-.ic v(xdut.xcore.xsite12.s)=0 v(xdut.xcore.xsite13.s)=0 v(xdut.xcore.xsite14.s)=0
-.ic v(xdut.xcore.xsitel2.s)=0 v(xdut.xcore.xsitel1.s)=0 v(xdut.xcore.xsitel0.s)=0
+.ic v(xdut.xcore.xarray.xsite0.s)=0 v(xdut.xcore.xarray.xsite1.s)=0 v(xdut.xcore.xarray.xsite2.s)=0 v(xdut.xcore.xarray.xsite3.s)=0
+.ic v(xdut.xcore.xarray.xsite4.s)=0 v(xdut.xcore.xarray.xsite5.s)=0 v(xdut.xcore.xarray.xsite6.s)=0 v(xdut.xcore.xarray.xsite7.s)=0
+.ic v(xdut.xcore.xarray.xsite8.s)=0 v(xdut.xcore.xarray.xsite9.s)=0 v(xdut.xcore.xarray.xsite10.s)=0 v(xdut.xcore.xarray.xsite11.s)=0
+.ic v(xdut.xcore.xarray.xsite12.s)=0 v(xdut.xcore.xarray.xsite13.s)=0 v(xdut.xcore.xarray.xsite14.s)=0
+.ic v(xdut.xcore.xarray.xsitel2.s)=0 v(xdut.xcore.xarray.xsitel1.s)=0 v(xdut.xcore.xarray.xsitel0.s)=0
