@@ -1,6 +1,6 @@
 * Common testbench around the macro: supplies, package, carriers and load
 
-* Each deck sets its own reltol: 2e-3 where a spur is measured, 5e-3 for power, linearity and
+* Each deck sets its own reltol: 5e-4 where a spur is measured, 5e-3 for power, linearity and
 * settling, 1e-2 for gate pulse timing and the wake-up. Device bypass stays off, because with it
 * on the high-impedance bias nodes drift numerically under the carrier.
 .options klu abstol=1e-10 vntol=1e-5 trtol=12 bypass=0

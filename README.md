@@ -19,7 +19,7 @@ dubhe-polar is a 7-bit digitally controlled power amplifier for the envelope pat
                                            +------------+     |
 ```
 
-Each half holds 15 thermometer cells of 8 units in a 4 by 4 grid and three binary cells of 4, 2 and 1 units that share the sixteenth site. The 18 sites and 36 cells of both halves also form dpa_array, which is drawn in Magic by layout/dpa_array.tcl and signed off by signoff/dpa_array.toml. A site decodes its enable as ROWF | (ROWS & COLN) and retimes it on the falling edge of the gated code clock, 4.4 ns after the decoder updates, so the decode glitch of a row handover never reaches a cell. Each cell then stores the enable in a flip-flop clocked by the falling edge of its own carrier line LOG and gates LOG with it. A cell therefore turns on or off only while its carrier is low and never emits a partial pulse. A disabled cell steers the carrier into a dummy gate of the same size, so the carrier line and the driver rail see the same load at every code.
+Each half holds 15 thermometer cells of 8 units in a 4 by 4 grid and three binary cells of 4, 2 and 1 units that share the sixteenth site. The 18 sites and 36 cells of both halves form dpa_array, one instance in the core, which is drawn in Magic by layout/dpa_array.tcl and signed off by signoff/dpa_array.toml. The whole-circuit benches of CI run its schematic with estimated wiring (spice/dpa_array_wired.spice), and `make extracted-rows` runs the rows that the specification judges on the layout with the extracted array in its place. A site decodes its enable as ROWF | (ROWS & COLN) and retimes it on the falling edge of the gated code clock, 4.4 ns after the decoder updates, so the decode glitch of a row handover never reaches a cell. Each cell then stores the enable in a flip-flop clocked by the falling edge of its own carrier line LOG and gates LOG with it. A cell therefore turns on or off only while its carrier is low and never emits a partial pulse. A disabled cell steers the carrier into a dummy gate of the same size, so the carrier line and the driver rail see the same load at every code.
 
 The driver rail VDRV comes from a cascoded nfet_03v3_nvt source follower on VDD33, whose gate is driven through res_high_po and MIM capacitance by a replica loop: a reference current flows into three unit current sources under a copy of the cell cascode, with their gates on the rail at the cells. VDRV is the high level of every current-source gate, so the loop sets each unit's on-current as a third of the reference, independent of both rails to first order.
 
@@ -129,7 +129,7 @@ signoff/pending lists every row that is not met and every part that is not built
 
 - Output power at ss: 7.24 to 7.51 dBm against 8 dBm. The unit current spreads 1.49 times from ss to ff, and the drain limit at ff holds the balun ratio. Four attempts and the analysis are in the note on output power at the slow corner.
 - Full-scale spread under mismatch: 3.7 % sigma over mean against 1 %, set by the reference core's mirror and the three-unit replica.
-- The extracted array meets its own INL row at every corner (0.44, 1.92 and 0.06 LSB at tt, ss and ff in the CI run above), but its cells are weaker than the schematic's. At tt the LSB amplitude is 2.97 mV and the rail current at code 120 is 8.2 mA in that run, against 6.88 mV and 1.9 mA on the schematic (`signoff sim signoff/dpa_array.toml array --corner tt --schematic` with the bench of commit 3fdbac6), because the four switching nets of each unit slice still carry 6 to 8 fF of drawn wiring and the current-source gate pulse is a triangle 26 % of the period wide. The whole-circuit rows therefore stay on the schematic halves until the slice is shortened or the cell is sized for that load within the rail budget (the note on the extracted array).
+- Output power on the extracted array: 6.24 dBm at tt and 27 C against 8 dBm (`make extracted-rows` on commit 095bca8, which met the INL and both spur rows on the extraction at tt). The drawn cells and carrier lines draw 8.96 mA from VDRV against 4.44 mA on the schematic, which pulls VDRV from 1.719 to 1.656 V, and the current-source gates conduct for 31.9 % of the period against 37.1 %. The power budget has to be set again with the drawn wiring (the note on the extracted array). The whole-circuit rows of CI stay on the schematic array with estimated wiring, because the extracted runs would take CI over its time, and ss and ff have not been run on the extraction.
 
 Two runs outside CI are recorded in the note on runs outside CI: the function bench with 50 ps added on the ROWF lines (0 errors at tt) and the wake-up at the 96-clock strap (861 ns at tt).
 

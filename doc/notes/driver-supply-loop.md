@@ -41,7 +41,7 @@ The start-up bench ramps VDD33 and VDD18 from zero in 1 us with PD low, and in a
 
 The VDRV peak includes the carrier ripple of the switched load. The bias power is the VDD33 power of both blocks without the follower current. The same run at tt with reltol 1e-4 instead of 1e-3 (the deck from the signoff run folder, `ngspice -b`) gives 117.8 ns and 225.6 ns, and 1.415 mW.
 
-Both cases take FAST from the reset state of the settle counter. PD is the only reset of dubhe_ctrl, so the README and the datasheet ask you to hold PD high while the supplies come up. A scratch copy of the tt deck that `signoff sim signoff/dubhe_polar.toml startup --corner tt` wrote on commit 0d8643d, with FAST held low in the power-on case and the run taken to 8 us, shows what happens without that reset when the counter wakes with FAST low. VDRV then climbs by about 0.1 V/us.
+Both cases take FAST from the reset state of the settle counter. PD is the only reset of dubhe_ctrl, so the README and the datasheet ask you to hold PD high while the supplies come up. A scratch copy of the tt deck that `signoff sim signoff/dubhe_polar.toml startup --corner tt` wrote on commit 0d8643d, with FAST held low in the power-on case and the run taken to 8 us, and run with plain `ngspice -b` without the start-up file that signoff writes, shows what happens without that reset when the counter wakes with FAST low. VDRV then climbs by about 0.1 V/us.
 
 | Time after the ramp | 0 | 1 us | 3 us | 5 us | 7 us |
 |---|---|---|---|---|---|

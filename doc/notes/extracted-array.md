@@ -89,7 +89,7 @@ The drawn charge of gn and g, about 9.7 fF per unit in 254 units at 1e90fe2, swu
 
 ## Still open
 
-In a cell of eight, gn and dn still carry 2.7 fF of drawn wiring per unit, against the 2 fF that the unit groups were aimed at, and every net of the one-unit cell stays near its device load. The rail current of the extracted array alone, 4.78 mA at tt, still exceeds the 4.5 mA that the design gives all cell and driver logic, and the LSB amplitude is 82 % of the schematic's. The cell timing rows (equal gate delay across weights, conduction 35 to 40 %) are judged on the schematic only. In the scratch run the extracted gate pulse is 32.8 % of the period, below the conduction row. A lower middle channel or a NAND drawn as one folded cell, or a NAND and gate inverter sized for the drawn load within the rail budget, is still needed. Until then the whole-circuit benches run on the schematic halves, and signoff/pending holds the extracted whole-circuit rows. The array_inl row stays off that list, because it is met on the extraction at every corner.
+In a cell of eight, gn and dn still carry 2.7 fF of drawn wiring per unit, against the 2 fF that the unit groups were aimed at, and every net of the one-unit cell stays near its device load. The rail current of the extracted array alone, 4.78 mA at tt, still exceeds the 4.5 mA that the design gives all cell and driver logic, and the LSB amplitude is 82 % of the schematic's. The cell timing rows (equal gate delay across weights, conduction 35 to 40 %) are judged on the schematic only. In the scratch run the extracted gate pulse is 32.8 % of the period, below the conduction row. A lower middle channel or a NAND drawn as one folded cell, or a NAND and gate inverter sized for the drawn load within the rail budget, is still needed. Until then the whole-circuit benches of CI run on the schematic array with estimated wiring, and signoff/pending holds the extracted whole-circuit rows with the figures of the record on the unit groups below. The array_inl row stays off that list, because it is met on the extraction at every corner.
 
 ## Whole circuit on the extracted array
 
@@ -129,6 +129,26 @@ The target runs, on the extraction at tt, the benches of the four rows that the 
 The extracted figures follow from the weak cells that the array bench shows above. In the extracted pout run the gate of P cell 0 is above half its swing for 25.7 % of the period (37.1 % on the schematic array in the pout run of commit 85f7a79), and the switching nets draw 11.1 mA from VDRV (4.4 mA on the schematic), which pulls VDRV to 1.631 V against 1.719 V. The carrier at full code is therefore 17.5 dB below the schematic's, and the ripple rows read their sidebands against a carrier that is weaker in the same way. The absolute size of the sidebands was not compared between the two forms.
 
 The INL run shows a second effect. Read from the run's waveform with inl::pairs of scripts/inl.tcl, the carrier at the load is already 68.6 mV at code 0 and only 105.3 mV at code 120, and it falls from 85.4 mV at code 56 to 63.7 mV at code 80 before it rises again. An output at code 0 that is this large, and a dip of this kind, fit a fixed carrier coupled to the drains at another phase than the cells' current. The extraction holds 9.3 fF from LOGP to OUTP (and from LOGN to OUTN) on their own, but where the rest of the coupling lies has not been traced. The best-fit line through the 23 codes has an LSB of 0.141 mV, against which the dip is 132 LSB.
+
+### Record on the unit groups
+
+`make extracted-rows` ran again on commit 095bca8, with the cells drawn as unit groups (commit 3e94841) and their extraction. build/extracted_rows/figures.txt gave the figures below. The schematic column is the CI run of commit e6ec2dc.
+
+| Row | Limit | Extracted, tt | Schematic, tt (CI) |
+|---|---|---|---|
+| Output power at full code, 27 C (pout_full) | at least 8 dBm | 6.24 dBm, not met | 9.14 dBm |
+| DC power at full code (pdc_full) | at most 60 mW | 55.9 mW | 49.0 mW |
+| Drain peak (drain_peak) | at most 5.5 V | 4.08 V | 4.66 V |
+| Drain efficiency (stretch) | at least 30 % | 17.1 % | 25.1 % |
+| Amplitude INL (inl) | at most 2 LSB | 0.61 LSB, worst at code 120, LSB 5.06 mV | 0.16 LSB |
+| Spur from ripple on VDD18 (spur_vdd18) | at most -45 dBc | -55.8 dBc | -70.3 dBc |
+| Spur from ripple on VDD33 (spur_vdd33) | at most -45 dBc | -51.6 dBc | -64.4 dBc |
+
+The linearity and both spur rows are met on the extraction at tt, and the output power is not. In the extracted pout run the rail draws 8.96 mA against 4.44 mA on the schematic, and VDRV sits at 1.656 V through the window, against 1.719 V on the schematic and 1.718 V in the extracted operating point before the carrier starts. The gate of P cell 0 conducts for 31.9 % of the period against 37.1 %. Both lower the current of every cell, so the carrier at full code is 2.9 dB below the schematic's. The array bench above accounts for 2.9 mA of the extra rail current, the charge of the drawn switching nets. Most of the rest fits the carrier lines: each holds 825 fF of drawn wiring where the schematic estimates 100 fF, and two such lines swung by 1.73 V at 0.9 GHz take about 2.3 mA. The code-0 output of the earlier record is gone: the INL run fits a line with an LSB of 5.06 mV, against 6.79 mV on the schematic array.
+
+The settling figures of this pout run (0.10 % and 1.62 mrad) were not checked with reltol tightened. Each run took 3.1 to 3.7 CPU s per simulated ns with at most three other runs on the machine, about 1.0 to 1.5 times the schematic's figures of CI.
+
+A working extraction therefore needs more than the drawn cells. The driver rail must carry about twice the current that the design gives it, and the loop must hold VDRV under that load. The extracted run already takes 55.9 mW at tt with its output stage current at 7.47 mA, and the 9.92 mA of the schematic would add about 8 mW more, beyond the 60 mW of pdc_full. The power budget of the design has to be set again with the drawn wiring before the output power row can be met on the extraction.
 
 ### Tolerance check
 
