@@ -1,6 +1,7 @@
 dubhe-polar spur from 50 mV 10 MHz ripple on VDD18 at half-scale code, settled core
 
-* Hold reltol at 5e-4. At 2e-3 the sidebands read up to 18 dB above their level at 5e-4.
+* Hold reltol at 5e-4 as the VDD33 bench does. This sideband lies at the simulator's noise floor
+* at every tolerance tried (the note on spur figures and tolerance).
 .options num_threads=1 reltol=5e-4
 .param code=64
 .include lib/macro_tb.spice

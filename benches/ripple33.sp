@@ -1,6 +1,7 @@
 dubhe-polar spur from 50 mV 10 MHz ripple on VDD33 at half-scale code, settled core
 
-* Hold reltol at 5e-4. At 2e-3 the sidebands read up to 18 dB above their level at 5e-4.
+* Hold reltol at 5e-4, where the sideband agrees with a run at 2.5e-4 within 0.1 dB. At 2e-3 it
+* read 1.7 dB high.
 .options num_threads=1 reltol=5e-4
 .param code=64
 .include lib/macro_tb.spice

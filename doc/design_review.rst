@@ -63,7 +63,7 @@ A second reading of the plan found two more cases, both of which held.
      - Output power, INL and both ripple spurs are binding on the extracted layout, but every row sits in a configuration of kind models that simulates the schematic. Wiring in the drawn array that costs 0.8 dB would leave pout_full passing on the schematic.
      - serious
      - A configuration of kind analog for the drawn array, whose extracted netlist replaces the schematic in the pout, inl, ripple18 and ripple33 runs, held to the same limits and counted in the CPU budget.
-     - signoff/dpa_array.toml signs the drawn array off on its extraction: DRC, LVS, and row array_inl (bench array, every corner), met. The whole-circuit rows still run on the schematic halves, because the extracted cells give 43 % of the schematic's LSB amplitude at tt with 8.2 mA of rail current. That is listed in signoff/pending as extracted_rows, with the note on the extracted array.
+     - signoff/dpa_array.toml signs the drawn array off on its extraction: DRC, LVS, and row array_inl (bench array, every corner), met. The core holds the array as one instance, and `make extracted-rows` runs pout, inl, ripple18 and ripple33 with its extraction at tt: on commit 095bca8 the INL and both spur rows were met there and the output power read 6.24 dBm, not met, because the drawn cells and carrier lines double the rail current. The CI rows run on the schematic array with estimated wiring, because the extracted runs would take CI over its time. That is listed in signoff/pending as extracted_rows, with the note on the extracted array.
    * - 9
      - With SETTLE strapped to 16 or 32 clocks, READY rises at 142 or 284 ns, before the bias nodes have settled, and the fast-settle switches open with the nodes partly charged. The output is then wrong while READY is high.
      - serious
@@ -90,7 +90,7 @@ The first whole circuit was read again after it landed, with its own benches rer
      - The gate-drive delay depended on the cell's weight, so the binary currents led the thermometer currents.
      - serious
      - Every unit of a cell has its own NAND and inverter onto its current-source gate and onto its dummy gate, and its own enable inverters (dpa_cell).
-     - Rows cell_centre_spread and cell_width_spread (bench cell_timing with cells of 1, 2, 4 and 8 units on the real pre-driver, every corner), on the schematic. On the extraction the gate crosses its half level 331 ps after LOG in both the one-unit and the eight-unit cell, from a scratch run (the note on the extracted array).
+     - Rows cell_centre_spread and cell_width_spread (bench cell_timing with cells of 1, 2, 4 and 8 units on the real pre-driver, every corner), on the schematic. On the extraction of the unit groups the gate crosses its half level 181 ps after LOG in the eight-unit cell and 190 ps in the one-unit cell, from a scratch run (the note on the extracted array).
    * - 12
      - The unit current was not a copy of the reference: the replica sat at Vds = Vgs and VDRV sat 38 to 145 mV above the replica's gate level.
      - serious
@@ -100,7 +100,7 @@ The first whole circuit was read again after it landed, with its own benches rer
      - The power window did not close at 42 to 45 % conduction with 23 mW of driver power.
      - serious
      - The pre-driver sets the gate conduction near 37 %, the rail load is held near 4.3 mA, and the balun ratio is derived from the drain limit (README.md).
-     - Rows gate_duty (bench cell_timing, every corner), pdc_full, pout_full and drain_peak (bench pout, which also prints the duty of one cell, the rail current and the output stage power).
+     - Rows gate_duty (bench cell_timing, every corner), pdc_full, pout_full and drain_peak (bench pout, which also prints the duty of one cell, the rail current and the output stage power). These hold on the schematic. With the extracted array at tt (`make extracted-rows`, commit 095bca8) the rail carries 8.96 mA and the duty is 31.9 %, so the window is open again on the layout.
    * - 14
      - A single-unit replica sets one random gain error for every cell, which no bench saw.
      - serious
@@ -115,7 +115,7 @@ The first whole circuit was read again after it landed, with its own benches rer
      - The self-biased reference was only started from power-down with its supplies up.
      - serious
      - Kick devices start the reference core and the Vbe branch from zero current.
-     - Row startup_supply (bench startup: supplies ramped from zero in 1 us with PD low, and PD held high and then released, every corner).
+     - Row startup_supply (bench startup: supplies ramped from zero in 1 us with PD low, and PD held high and then released, every corner). Both cases take FAST from the settle counter's reset, which PD gives, so the README asks for PD high while the supplies come up. A scratch run at tt with FAST held low shows VDRV at only 0.82 V 7 us after the ramp (the note on the driver supply loop).
    * - 17
      - CI took 91 of its 120 minutes before extraction, mismatch and the model.
      - serious

@@ -71,6 +71,21 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit e6ec
 | Full-scale current spread across the mismatch samples, tt | sigma/mean at most 0.01 | 0.037, not met | | |
 | INL of the drawn array alone, on its extraction (dpa_array.toml) | at most 2 LSB | 0.44 LSB | 1.92 LSB | 0.06 LSB |
 
+### Extracted array in the whole circuit
+
+The specification judges output power, INL, both spurs and the drain efficiency on the extracted layout. `make extracted-rows` runs those benches at tt with the merged extraction of the drawn array in place of its schematic. The table gives its record on commit 095bca8 beside the schematic figures at tt of the CI run above. It has not been run at ss or ff.
+
+| Row | Limit | Schematic, tt | Extracted, tt |
+|---|---|---|---|
+| Output power at full code, 27 C | at least 8 dBm | SCH_POUT | 6.24 dBm, not met |
+| DC power at full code | at most 60 mW | SCH_PDC | 55.9 mW |
+| Drain efficiency (stretch) | at least 30 % | SCH_DE | 17.1 % |
+| Amplitude INL | at most 2 LSB | SCH_INL | 0.61 LSB |
+| Spur from 50 mV, 10 MHz on VDD18, code 64 | at most -45 dBc | SCH_S18 | -55.8 dBc |
+| Spur from 50 mV, 10 MHz on VDD33, code 64 | at most -45 dBc | SCH_S33 | -51.6 dBc |
+
+The extracted spurs come from the record's runs at reltol 2e-3, before the ripple benches moved to 5e-4. The extracted output power misses because the drawn cells and carrier lines draw 8.96 mA from VDRV against 4.44 mA on the schematic, which pulls VDRV down by 63 mV, and the current-source gates conduct for 31.9 % of the period against 37.1 % (the note on the extracted array).
+
 ## Benches
 
 Every whole-circuit bench holds the package (three VSS bond wires of 0.33 nH and 0.07 ohm, and the supply wires) and the macro's own decoupling, with device bypass off.
@@ -95,7 +110,7 @@ Every whole-circuit bench holds the package (three VSS bond wires of 0.33 nH and
 
 The settled start of the constant-code benches (pout, ripple18, ripple33, stability and the model's transistor run) drives the decode lines from 50 ohm sources through the kit's line buffers, closes the fast-settle switches for 25 ns, and carries the VDRV load of the carriers in the operating point with a bench current that ramps out over the first carrier period (the note on the settled start). Without that current, VDRV sat 68 mV under the loop's level at tt and -40 C and crept through the window.
 
-The ripple rows measure one thing: the larger of the two sidebands at 0.9 GHz plus and minus 10 MHz at the 50 ohm load, against the carrier, with a 50 mV peak sine at 10 MHz on the board side of one rail's package wire. The window is one ripple period (100 ns from 55 ns), which holds a whole number of periods of the carrier and of both sidebands, so each tone is read by a quadrature mixer without leakage from the others. They say nothing about other spurs (such as those of the code clock), about ripple at other frequencies, or about both rails at once.
+The ripple rows measure one thing: the larger of the two sidebands at 0.9 GHz plus and minus 10 MHz at the 50 ohm load, against the carrier, with a 50 mV peak sine at 10 MHz on the board side of one rail's package wire. The window is one ripple period (100 ns from 55 ns), which holds a whole number of periods of the carrier and of both sidebands, so each tone is read by a quadrature mixer without leakage from the others. They say nothing about other spurs (such as those of the code clock), about ripple at other frequencies, or about both rails at once. Both benches run at reltol 5e-4. The VDD33 figure agrees with a run at 2.5e-4 within 0.1 dB at tt. The VDD18 sideband lies at the simulator's noise floor: runs at tt at three tolerances read between -67.5 and -85.3 dBc, so its figure shows only that the spur is at or below about -67 dBc (the note on spur figures and tolerance).
 
 ## CI time
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-Every unit of a cell has its own gate drive: a NAND of LOG and the enable, and an inverter from VDRV onto its CS gate. A second NAND and inverter per unit, fed with the inverted enable, drive the dummy gate. Both are instances with m = units, so a cell of k units is k identical slices and the delay from LOG to the CS gate does not depend on k. The enable reaches each slice through its own pair of inverters (also m = units), driven by one pre-driver per cell. The flip-flop is one per cell.
+Every unit of a cell has its own gate drive: a NAND of LOG and the enable, and an inverter from VDRV onto its CS gate. A second NAND and inverter per unit, fed with the inverted enable, drive the dummy gate. Both are instances with m = units, so a cell of k units holds k identical copies of the drive and the delay from LOG to the CS gate does not depend on k. The enable reaches each unit through its own pair of inverters (also m = units), driven by one pre-driver per cell. The flip-flop is one per cell.
 
 The cell has 43 device instances where the first had 33, about 360 more in the whole circuit, which the CPU time of the whole-circuit benches will show.
 
@@ -12,7 +12,7 @@ The cell has 43 device instances where the first had 33, about 360 more in the w
 | NAND pfet on the enable | 0.42/0.15 um | switches only with the enable |
 | NAND nfets | 0.42/0.15 um each | minimum, LOG at the output end of the stack |
 | inverter onto the CS gate | 0.42/0.42 um | minimum, pulls the gate to VDRV |
-| enable inverters | 0.84/0.42 um | LOG couples into each slice alike |
+| enable inverters | 0.84/0.42 um | LOG couples into each unit alike |
 
 ## Failures met on the way
 
@@ -20,7 +20,7 @@ The first cell drove its CS gate through one NAND per cell and an inverter with 
 
 A gate steered straight from LOG through a transmission gate per unit gave equal delays and drew the least current, but at ss and -40 C the transmission gate barely conducts near mid-rail (the two thresholds add up to more than VDRV). The CS gate then reached its top level about 100 ps late, and the fundamental current of an 8-unit cell at ss fell 1.8 dB below that of a local inverter, 1.4 dB more than its narrower conduction explains (scratch deck with the pre-driver and a loaded line, not kept). Low-threshold transmission gates recovered less than 0.1 dB of that.
 
-With one inverter pair per cell for the enable, LOG coupled into it through all the slices, eight times more in an 8-unit cell than in a 1-unit one (0.14 V against 0.02 V on each LOG edge at tt). The gate pulse then grew with the weight, from 408.1 ps at 1 unit to 417.9 ps at 8 units (cell timing bench at tt). One inverter pair per unit removed it.
+With one inverter pair per cell for the enable, LOG coupled into it through all the units, eight times more in an 8-unit cell than in a 1-unit one (0.14 V against 0.02 V on each LOG edge at tt). The gate pulse then grew with the weight, from 408.1 ps at 1 unit to 417.9 ps at 8 units (cell timing bench at tt). One inverter pair per unit removed it.
 
 With a 0.84 um inverter pfet and minimum NANDs, the gate pulse was wider than LOG by 26 ps at tt and 54 ps at ss, and the conduction read 39.3 % at tt and 41.3 % at ss. The wider NAND pfet on LOG and the minimum inverter balance the two edges.
 

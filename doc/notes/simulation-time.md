@@ -85,15 +85,17 @@ Every row is a 20 ns run of the tt deck. "Set start" is the tt deck with `.ic` h
 
 The extra iterations need two things: the state that the full-code burst leaves behind, and the cascoded follower of dpa_supply with the cascode's body on VSS. Neither the drains of the cells, nor their inner stack nodes, nor the bias level alone carries that state, and the follower gate, the cascode gate and the model of the cascode device do not decide it. Tying the cascode body to its source, shorting the cascode, or replacing the follower each bring the run back to 4.3 to 4.5 iterations a point. The trap is fragile, as in the stalled stability run: an ideal capacitor of even 1 aF on the node between cascode and follower clears it in the set-start deck, but a 32 fF MIM capacitor at the same node left the plain deck at 7.74 iterations a point over 40 ns (2238 points, against 8.21). The device-level mechanism was not pinned down. The body resistor network of the cascode is not it, so what is left is its body effect or its junctions, with its source 2.8 V above its body at tt. The body of a native device lies in the substrate, so tying it to the source is no design option.
 
-### Bench change
+### Bench change that was dropped
 
-Every deck that includes the RTL logic (inl, function and wakeup) now starts from an operating point with the 18 site flip-flops cleared (`.ic` on node s of each dpa_site, in the digital inputs of the benches). The power-down pulse of those benches cannot clear them, because it forces the site outputs low without touching the latch.
+For a while every deck that includes the RTL logic (inl, function and wakeup) started from an operating point with the 18 site flip-flops cleared (`.ic` on node s of each dpa_site, in the digital inputs of the benches). The power-down pulse of those benches cannot clear them, because it forces the site outputs low without touching the latch.
 
 `signoff sim signoff/dubhe_polar.toml inl --corner tt` with this change on commit 0d8643d took 96 609 iterations for 21 405 accepted points (4.51 a point) and 817 s of transient analysis, against 181 821 iterations for 21 591 points (8.42 a point) and 2162 s in the CI run of commit e6ec2dc, which holds the same circuits. CI ran eight runs at once and this run shared the machine with fewer, so the iterations are the fairer measure of the saving. It read inl_lsb 0.1863, lsb_mv 6.7938 and worst code 120, against 0.1623, 6.8068 and 120 in CI. The amplitudes of the 22 non-zero codes of the two runs agree within 0.3 % (code 40 reads 0.27198 V against 0.27281 V), which is below the reltol of 5e-3 of the deck, and the fit of the line turns that into the 0.024 LSB between the two figures. The same deck with this change and reltol tightened to 1e-3, run with plain `ngspice -b` in a copy of that run folder and read by scripts/inl.tcl, gave inl_lsb 0.1571, lsb_mv 6.7992 and worst code 120 (34 278 points, 5.34 iterations a point). The figure thus moves by about 0.03 LSB with the tolerance alone, as much as with the starting state.
 
 The change does not reach the other two slow runs, whose extra iterations come from other starting states (the wake-up bench starts in power-down, and the function bench runs full code after its settle count). With it, `signoff sim signoff/dubhe_polar.toml function --corner ff` took 168 412 iterations for 21 574 points (7.81 a point) against 8.44 in CI, and read 0 errors over 15 714 checked pulses (0 over 15 696 in CI). `signoff sim signoff/dubhe_polar.toml wakeup --corner ff` took 158 031 iterations for 17 789 points (8.88 a point) against 8.82 in CI, and read wakeup_ns and bias_settle_ns 575.56, final_mv 1066.1, tail_pct 0.178 and tail_mrad 0.553, against 575.56, 575.56, 1066.2, 0.030 and 0.846 in CI. Those decks run at reltol 1e-2, and the tail figures stay well inside their 0.5 % and 3 mrad. Both runs shared the machine with other work, so their CPU times (1616 s and 1438 s) are not compared with CI.
 
-Still open: the wake-up and function runs at ff and the stability run at tt. Their starting states were not bisected. The same cascoded follower is the first suspect, because changes at its cascode removed the extra iterations in both the plain and the set-start deck at tt.
+The change was taken back before it landed. In the CI run of commit d228063 the linearity run at ss stopped 0.4 ps into its transient with "Timestep too small", on the Vbe pnp of dpa_supply, after dynamic gmin stepping had failed on the operating point that the `.ic` lines forced. The 20 ns window at tt, ss and ff with `.nodeset` in place of `.ic` (copies of that CI's run folders, under signoff's start-up file) ran at every corner, but the operating point at tt still held every site set and took 5.3 iterations a point. The decks therefore start from the plain operating point again, with the extra iterations of the linearity run at tt.
+
+Still open: the linearity run at tt, the wake-up and function runs at ff and the stability run at tt. Their starting states were not bisected. The same cascoded follower is the first suspect, because changes at its cascode removed the extra iterations in both the plain and the set-start deck at tt.
 
 ## Runs of one CI
 
