@@ -120,7 +120,7 @@ The first whole circuit was read again after it landed, with its own benches rer
      - CI took 91 of its 120 minutes before extraction, mismatch and the model.
      - serious
      - Constant-code benches start from a settled core driven through the line buffers, with the rail's load carried in the operating point, the output power window is 40 carrier periods, the cell timing sweep one carrier period, the wake-up bench steps up to 50 ps, both configurations are signed off at once, and every bench has a time-out that it fits. The runs start in the order of the locked rows, which the project cannot change, so the wake-up runs start after the output power, linearity and ripple runs.
-     - The CI time and the table of benches in README.md. The CI run of commit e6ec2dc took 72 minutes, within the 75 minutes of the plan, with no single run over 50 minutes (the longest 43 minutes).
+     - The CI time and the table of benches in README.md. The CI run of commit e6ec2dc took 72 minutes, within the 75 minutes of the plan, with no single run over 50 minutes (the longest 43 minutes). The run of commit 1491893, with the ripple benches at the tighter reltol of 5e-4 that their figures need, started its wake-up runs 48 minutes in. The wake-up run at ff took 1887 CPU s in run e6ec2dc, and the planted faults run after the rows, so that run cannot end within the 75 minutes, and the bound is not met with that tolerance.
    * - 18
      - The wake-up measure took its final value from the tail of its own run.
      - minor

@@ -46,7 +46,7 @@ The outputs see a differential load of 400 ohm, a ratio of 8 to the 50 ohm load 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit e6ec2dc (72 minutes on 8 cores). The whole-circuit benches run on the schematic netlists, with the schematic halves of the array. The drawn array's own INL row runs on its extraction, where it is met at every corner, but the extracted cells are weaker than the schematic's (below), so the whole-circuit rows have no extracted figure yet. The datasheet (doc/datasheet.md) gives every row at every corner, with its plots. A figure that misses its limit is listed in signoff/pending with its reason.
+Every figure below comes from `.ci/run` on a clean clone of commit e6ec2dc (72 minutes on 8 cores), except where a row names run 1491893. That is `.ci/run` on a clean clone of commit 1491893, which builds the core on dpa_array and runs the ripple benches at reltol 5e-4. Its other figures agree with those of e6ec2dc where they had been read when this was written (output power and function at every corner, to the printed digit), apart from the INL at ss and ff (0.18 and 0.47 LSB, a change of the size that the bench's tolerance gives), and the run had not ended. The whole-circuit benches run on the schematic netlists, with the schematic array and its estimated wiring (the two schematic halves in run e6ec2dc, the same circuit). The drawn array's own INL row runs on its extraction, where it is met at every corner. The whole-circuit rows that the specification judges on the layout have extracted figures at tt only, from `make extracted-rows` (below). The datasheet (doc/datasheet.md) gives every row at every corner, with its plots. A figure that misses its limit is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -56,8 +56,8 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit e6ec
 | Drain peak at full code, -40 / 27 / 85 C | at most 5.5 V | | | 5.25 / 5.23 / 5.22 V |
 | Drain efficiency (stretch) | at least 30 % | 25.1 % | | |
 | Amplitude INL, 15 thermometer and 8 binary codes | at most 2 LSB | 0.16 LSB | 0.19 LSB | 0.43 LSB |
-| Spur from 50 mV, 10 MHz on VDD18, code 64 | at most -45 dBc | -70.3 dBc | -69.3 dBc | -74.6 dBc |
-| Spur from 50 mV, 10 MHz on VDD33, code 64 | at most -45 dBc | -64.4 dBc | -60.7 dBc | -65.1 dBc |
+| Spur from 50 mV, 10 MHz on VDD18, code 64 (run 1491893, at or below, see below) | at most -45 dBc | -74.7 dBc | -65.8 dBc | -68.3 dBc |
+| Spur from 50 mV, 10 MHz on VDD33, code 64 (run 1491893 at tt and ss, e6ec2dc at ff) | at most -45 dBc | -64.6 dBc | -61.8 dBc | -65.1 dBc |
 | Wake-up to within 0.5 dB, SETTLE 64 clocks | at most 1000 ns | 576.7 ns | 576.7 ns | 575.6 ns |
 | Power-down current, both rails, 85 C | at most 20 uA | | | 3.05 uA |
 | Model against transistors at full code | at most 0.5 dB | 0.16 dB | 0.08 dB | 0.18 dB |
@@ -69,7 +69,7 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit e6ec
 | Flow: violations, setup and hold slack (slow and fast Liberty) | 0, at least 0 ns | 0, 0.269 ns, 0.104 ns | | |
 | INL across 30 mismatch samples (model), tt | at most 2 LSB | 0.28 LSB | | |
 | Full-scale current spread across the mismatch samples, tt | sigma/mean at most 0.01 | 0.037, not met | | |
-| INL of the drawn array alone, on its extraction (dpa_array.toml) | at most 2 LSB | 0.44 LSB | 1.92 LSB | 0.06 LSB |
+| INL of the drawn array alone, on its extraction (dpa_array.toml, run 1491893) | at most 2 LSB | 0.12 LSB | 0.29 LSB | 0.11 LSB |
 
 ### Extracted array in the whole circuit
 
@@ -77,12 +77,12 @@ The specification judges output power, INL, both spurs and the drain efficiency 
 
 | Row | Limit | Schematic, tt | Extracted, tt |
 |---|---|---|---|
-| Output power at full code, 27 C | at least 8 dBm | SCH_POUT | 6.24 dBm, not met |
-| DC power at full code | at most 60 mW | SCH_PDC | 55.9 mW |
-| Drain efficiency (stretch) | at least 30 % | SCH_DE | 17.1 % |
-| Amplitude INL | at most 2 LSB | SCH_INL | 0.61 LSB |
-| Spur from 50 mV, 10 MHz on VDD18, code 64 | at most -45 dBc | SCH_S18 | -55.8 dBc |
-| Spur from 50 mV, 10 MHz on VDD33, code 64 | at most -45 dBc | SCH_S33 | -51.6 dBc |
+| Output power at full code, 27 C | at least 8 dBm | 9.14 dBm | 6.24 dBm, not met |
+| DC power at full code | at most 60 mW | 49.0 mW | 55.9 mW |
+| Drain efficiency (stretch) | at least 30 % | 25.1 % | 17.1 % |
+| Amplitude INL | at most 2 LSB | 0.16 LSB | 0.61 LSB |
+| Spur from 50 mV, 10 MHz on VDD18, code 64 | at most -45 dBc | -74.7 dBc (run 1491893) | -55.8 dBc |
+| Spur from 50 mV, 10 MHz on VDD33, code 64 | at most -45 dBc | -64.6 dBc (run 1491893) | -51.6 dBc |
 
 The extracted spurs come from the record's runs at reltol 2e-3, before the ripple benches moved to 5e-4. The extracted output power misses because the drawn cells and carrier lines draw 8.96 mA from VDRV against 4.44 mA on the schematic, which pulls VDRV down by 63 mV, and the current-source gates conduct for 31.9 % of the period against 37.1 % (the note on the extracted array).
 
@@ -138,11 +138,14 @@ The whole CI took 4322 s (72 minutes) on 8 cores, with the unit tests, the build
 
 The runs start in the order of the locked rows, so the wake-up, model and stability runs start only after the output power, linearity and ripple runs, and the three array runs take three cores for the first 24 minutes. Taken away since the run before (commit 6774ad2, 97 minutes): half of each output power run (a window of 40 carrier periods from 35 ns in place of 90 from 55 ns, which gave the same figures within 0.03 dB) and 45 % of the cell timing bench (the enables swept across one carrier period in place of two). The stability run at tt, which took 1891 CPU s in that run, took 373 s in this one. Its stall depends on the exact operating point (the note on the stability run time). With the fast-settle switches released at 25 ns the tt run did not meet it, but nothing in the deck rules it out. Some runs still take twice the usual Newton iterations a time point (the linearity run at tt and the wake-up and function runs at ff), for a cause not yet found (the note on simulation time). The wake-up run at ff ended last, about 68 minutes into the sign-off.
 
+The table and the times above are those of run e6ec2dc, whose ripple benches ran at reltol 2e-3. The run of commit 1491893, with both ripple benches at 5e-4, did not fit the plan. Its ripple runs took 626 to 732 CPU s each, against 364 to 393 s before, its function runs 2144 to 2155 s and its linearity runs at ss and ff 1776 and 1612 s, all under the load of 11 runs on 8 cores. Its wake-up runs started 48 minutes into the sign-off, against 37 minutes in e6ec2dc, and it had not ended 52 minutes in, when this was written. The wake-up run at ff took 1887 CPU s in run e6ec2dc, and the planted faults run after the rows, so that run cannot end within the 75 minutes of the plan. CI time is therefore open again.
+
 ## Open items
 
 signoff/pending lists every row that is not met and every part that is not built, and CI prints it. In short:
 
 - Output power at ss: 7.24 to 7.51 dBm against 8 dBm. The unit current spreads 1.49 times from ss to ff, and the drain limit at ff holds the balun ratio. Four attempts and the analysis are in the note on output power at the slow corner.
+- CI time: with the ripple benches at reltol 5e-4, which the VDD33 spur needs to settle, the sign-off runs past the 75 minutes of the plan (section CI time). The linearity run at tt and the wake-up and function runs at ff still take about twice the usual Newton iterations a time point (the note on simulation time).
 - Full-scale spread under mismatch: 3.7 % sigma over mean against 1 %, set by the reference core's mirror and the three-unit replica.
 - Output power on the extracted array: 6.24 dBm at tt and 27 C against 8 dBm (`make extracted-rows` on commit 095bca8, which met the INL and both spur rows on the extraction at tt). The drawn cells and carrier lines draw 8.96 mA from VDRV against 4.44 mA on the schematic, which pulls VDRV from 1.719 to 1.656 V, and the current-source gates conduct for 31.9 % of the period against 37.1 %. The power budget has to be set again with the drawn wiring (the note on the extracted array). The whole-circuit rows of CI stay on the schematic array with estimated wiring, because the extracted runs would take CI over its time, and ss and ff have not been run on the extraction.
 

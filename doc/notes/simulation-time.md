@@ -139,3 +139,5 @@ The CI run of commit e6ec2dc, with the shorter pout window and cell timing sweep
 That is 26 600 CPU seconds, or 55 minutes on 8 cores if the runs packed perfectly. The sign-off of the rows took 66 minutes, because the wake-up run at ff (1734 CPU s, with 7.2 Newton iterations a point) starts 37 minutes in and ends last.
 
 The CPU time per simulated ns rose with the load: pout took 658 and 663 s at ff and ss with a few other runs beside it (`signoff sim signoff/dubhe_polar.toml pout --corner ss,ff --at temp=-40` on commit 5c0dcf5), and 813 s on average in CI.
+
+The run of commit 1491893 holds the core on dpa_array and runs the ripple benches at reltol 5e-4 (the note on spur figures and tolerance). Its ripple runs took 626 to 732 CPU s each, against 364 to 393 s at 2e-3 in the run of e6ec2dc, and its wake-up runs started 48 minutes into the sign-off, against 37 minutes. That run had not ended when this was written, and with the wake-up run at ff still to come it cannot end within 75 minutes.
