@@ -57,7 +57,7 @@ Every figure below comes from `.ci/run` on a clean clone of commit e6ec2dc (72 m
 | Drain efficiency (stretch) | at least 30 % | 25.1 % | | |
 | Amplitude INL, 15 thermometer and 8 binary codes | at most 2 LSB | 0.16 LSB | 0.19 LSB | 0.43 LSB |
 | Spur from 50 mV, 10 MHz on VDD18, code 64 (run 1491893, at or below, see below) | at most -45 dBc | -74.7 dBc | -65.8 dBc | -68.3 dBc |
-| Spur from 50 mV, 10 MHz on VDD33, code 64 (run 1491893 at tt and ss, e6ec2dc at ff) | at most -45 dBc | -64.6 dBc | -61.8 dBc | -65.1 dBc |
+| Spur from 50 mV, 10 MHz on VDD33, code 64 (run 1491893) | at most -45 dBc | -64.6 dBc | -61.8 dBc | -66.1 dBc |
 | Wake-up to within 0.5 dB, SETTLE 64 clocks | at most 1000 ns | 576.7 ns | 576.7 ns | 575.6 ns |
 | Power-down current, both rails, 85 C | at most 20 uA | | | 3.05 uA |
 | Model against transistors at full code | at most 0.5 dB | 0.16 dB | 0.08 dB | 0.18 dB |

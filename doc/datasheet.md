@@ -43,7 +43,7 @@ The balun must present about 400 ohm between OUTP and OUTN and feed VDD33 at its
 
 Every figure comes from one run, `.ci/run` on a clean clone of commit e6ec2dc, through `signoff run signoff/dubhe_polar.toml` and `signoff run signoff/dpa_array.toml`. The table below is written by `make plots` (scripts/datasheet_plots.tcl) from that run's values, one column per corner, with the output power and drain rows at -40, 27 and 85 C in that order. Netlist "schematic" means the schematic netlists of the whole circuit, "layout" the capacitance extraction of the drawn array with its parallel units merged, and "configured" a logic run (Icarus or the OpenROAD flow). The model's figures are the rows evm and model_agreement, and the mismatch rows are composed by the model.
 
-The run of commit 1491893, with the cells drawn as unit groups and the ripple benches at reltol 5e-4, had not ended when this was written. In it array_inl read 0.1169, 0.2914 and 0.1144 LSB, spur_vdd18 -74.74, -65.79 and -68.32 dBc, and spur_vdd33 -64.65 and -61.83 dBc at tt and ss. The VDD18 figures lie at the simulator's noise floor (the note on spur figures and tolerance). The table is not yet redrawn from that run.
+The run of commit 1491893, with the cells drawn as unit groups and the ripple benches at reltol 5e-4, had not ended when this was written. In it array_inl read 0.1169, 0.2914 and 0.1144 LSB, spur_vdd18 -74.74, -65.79 and -68.32 dBc, and spur_vdd33 -64.65, -61.83 and -66.05 dBc at tt, ss and ff. The VDD18 figures lie at the simulator's noise floor (the note on spur figures and tolerance). The table is not yet redrawn from that run.
 
 In CI only the array's own INL row has an extracted figure, and the whole-circuit rows run on the schematic array with estimated wiring. The extracted array gives 5.67 mV a unit at tt with 4.8 mA of rail current, against 6.88 mV and 1.9 mA on the schematic (`signoff sim signoff/dpa_array.toml array --corner tt` on commit 3e94841, and with `--schematic`). `make extracted-rows` runs the rows that the specification judges on the layout with the extraction in the whole circuit at tt. On commit 095bca8 it read 6.24 dBm of output power (not met), 55.9 mW of DC power, 17.1 % drain efficiency, 0.61 LSB of INL, and -55.8 and -51.6 dBc of VDD18 and VDD33 spur (at reltol 2e-3). The rows that are not met (pout_full at ss, fullscale_spread, the stretch row drain_efficiency, and the output power on the extraction) are listed with their reasons in signoff/pending.
 
