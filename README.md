@@ -145,7 +145,7 @@ The table and the times above are those of run e6ec2dc, whose ripple benches ran
 signoff/pending lists every row that is not met and every part that is not built, and CI prints it. In short:
 
 - Output power at ss: 7.24 to 7.51 dBm against 8 dBm. The unit current spreads 1.49 times from ss to ff, and the drain limit at ff holds the balun ratio. Four attempts and the analysis are in the note on output power at the slow corner.
-- Wake-up at tt in the run of commit 1491893: the bench printed no figure, because its own tail check found the carrier phase moving by 4.25 mrad between the two halves of the last 40 ns (limit 3 mrad, 0.08 % in amplitude). That run therefore fails the wake-up row at tt. The core on dpa_array changed only the order of the netlist, and the deck runs at reltol 1e-2, so a numerical cause is likely but was not shown; the run at ff read a tail of 0.55 mrad with the same deck in a check of the previous circuit.
+- Wake-up at tt in the run of commit 1491893: the bench printed no figure, because its own tail check found the carrier phase moving by 4.25 mrad between the two halves of the last 40 ns (limit 3 mrad, 0.08 % in amplitude). That run therefore fails the wake-up row at tt. The core on dpa_array changed only the order of the netlist, and the deck runs at reltol 1e-2, so a numerical cause is likely but was not shown. In run e6ec2dc the tail check passed at every corner.
 - CI time: with the ripple benches at reltol 5e-4, which the VDD33 spur needs to settle, the sign-off runs past the 75 minutes of the plan (section CI time). The linearity run at tt and the wake-up and function runs at ff still take about twice the usual Newton iterations a time point (the note on simulation time).
 - Full-scale spread under mismatch: 3.7 % sigma over mean against 1 %, set by the reference core's mirror and the three-unit replica.
 - Output power on the extracted array: 6.24 dBm at tt and 27 C against 8 dBm (`make extracted-rows` on commit 095bca8, which met the INL and both spur rows on the extraction at tt). The drawn cells and carrier lines draw 8.96 mA from VDRV against 4.44 mA on the schematic, which pulls VDRV from 1.719 to 1.656 V, and the current-source gates conduct for 31.9 % of the period against 37.1 %. The power budget has to be set again with the drawn wiring (the note on the extracted array). The whole-circuit rows of CI stay on the schematic array with estimated wiring, because the extracted runs would take CI over its time, and ss and ff have not been run on the extraction.
