@@ -63,7 +63,7 @@ A second reading of the plan found two more cases, both of which held.
      - Output power, INL and both ripple spurs are binding on the extracted layout, but every row sits in a configuration of kind models that simulates the schematic. Wiring in the drawn array that costs 0.8 dB would leave pout_full passing on the schematic.
      - serious
      - A configuration of kind analog for the drawn array, whose extracted netlist replaces the schematic in the pout, inl, ripple18 and ripple33 runs, held to the same limits and counted in the CPU budget.
-     - signoff/dpa_array.toml signs the drawn array off on its extraction: DRC, LVS, and row array_inl (bench array, every corner), met. The core holds the array as one instance, and `make extracted-rows` runs pout, inl, ripple18 and ripple33 with its extraction at tt: on commit 095bca8 the INL and both spur rows were met there and the output power read 6.24 dBm, not met, because the drawn cells and carrier lines double the rail current. The CI rows run on the schematic array with estimated wiring, because the extracted runs would take CI over its time. That is listed in signoff/pending as extracted_rows, with the note on the extracted array.
+     - signoff/dpa_array.toml signs the drawn array off on its extraction: DRC, LVS, and row array_inl (bench array, every corner), met. The core holds the array as one instance, and `make extracted-rows` runs pout, inl, ripple18 and ripple33 with its extraction at tt: on commit 095bca8 the INL and both spur rows were met there and the output power read 6.24 dBm, not met, because the drawn cells and carrier lines double the rail current. The CI rows run on the schematic array with estimated wiring, because the extracted runs would take CI over its time. That is listed in signoff/pending as extracted_rows, with the note on the extracted array. At ss the whole circuit on the extraction fails: the pre-drivers do not swing the drawn carrier lines to their rail, and the cells do not follow the code.
    * - 9
      - With SETTLE strapped to 16 or 32 clocks, READY rises at 142 or 284 ns, before the bias nodes have settled, and the fast-settle switches open with the nodes partly charged. The output is then wrong while READY is high.
      - serious

@@ -38,7 +38,7 @@ The driver rail VDRV comes from a cascoded nfet_03v3_nvt source follower on VDD3
 | READY | output | VDD18 | high once the settle count has ended |
 | OUTP, OUTN | output | RF | cascode drains, biased at VDD33 by the balun's DC feed |
 
-Hold PD high while VDD18 and VDD33 come up, and release it once both are within their ranges. PD is the only reset of dubhe_ctrl, so the settle count starts from a known state only after PD has been high with VDD18 up. After PD falls, the fast-settle switches are closed for the first half of the count, and with 32 clocks of that the bias nodes are within 1 % of their final values 191, 226 and 256 ns after the release at ff, tt and ss (startup bench, release case, CI run of commit e6ec2dc). Strap SETTLE to 64 (the default) or 96 clocks in operation. The 16 and 32 clock straps raise READY before the bias has settled, and serve only simulations that start from a settled bias, such as the benches below.
+Hold PD high while VDD18 and VDD33 come up, and release it once both are within their ranges. PD is the only reset of dubhe_ctrl, so the settle count starts from a known state only after PD has been high with VDD18 up. After PD falls, the fast-settle switches are closed for the first half of the count. In the startup bench, whose rail load is one switched inverter a half, the bias nodes are within 1 % of their final values 191, 226 and 256 ns after the release at ff, tt and ss with 32 clocks of that (release case, CI run of commit e6ec2dc). With the carriers running in the whole circuit, VDRV at tt is still settling when a 64-clock count ends, so the output amplitude keeps rising for microseconds after READY. Strap SETTLE to 64 (the default) or 96 clocks in operation. The 16 and 32 clock straps raise READY before the bias has settled, and serve only simulations that start from a settled bias, such as the benches below.
 
 ## Balun ratio
 
@@ -46,7 +46,7 @@ The outputs see a differential load of 400 ohm, a ratio of 8 to the 50 ohm load 
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit e6ec2dc (72 minutes on 8 cores), except where a row names run 1491893. That is `.ci/run` on a clean clone of commit 1491893, which builds the core on dpa_array and runs the ripple benches at reltol 5e-4. Its other figures agree with those of e6ec2dc where they had been read when this was written (output power and function at every corner, to the printed digit), apart from the INL at ss and ff (0.18 and 0.47 LSB, a change of the size that the bench's tolerance gives), and the run had not ended. The whole-circuit benches run on the schematic netlists, with the schematic array and its estimated wiring (the two schematic halves in run e6ec2dc, the same circuit). The drawn array's own INL row runs on its extraction, where it is met at every corner. The whole-circuit rows that the specification judges on the layout have extracted figures at tt only, from `make extracted-rows` (below). The datasheet (doc/datasheet.md) gives every row at every corner, with its plots. A figure that misses its limit is listed in signoff/pending with its reason.
+Every figure below comes from `.ci/run` on a clean clone of commit e6ec2dc (72 minutes on 8 cores), except where a row names run 1491893. That is `.ci/run` on a clean clone of commit 1491893, which builds the core on dpa_array and runs the ripple benches at reltol 5e-4. Its other figures agree with those of e6ec2dc where they had been read when this was written (output power and function at every corner, to the printed digit), apart from the INL at ss and ff (0.18 and 0.47 LSB, a change of the size that the bench's tolerance gives), and the run had not ended. The whole-circuit benches run on the schematic netlists, with the schematic array and its estimated wiring (the two schematic halves in run e6ec2dc, the same circuit). The drawn array's own INL row runs on its extraction with its carrier lines driven from bench sources, where it is met at every corner. With the macro's own pre-drivers on those lines, the whole circuit on the extraction fails at ss: the pre-drivers do not swing the drawn carrier lines to their rail, and the cells do not follow the code. The whole-circuit rows that the specification judges on the layout have extracted figures at tt only, from `make extracted-rows` (below). The datasheet (doc/datasheet.md) gives every row at every corner, with its plots. A figure that misses its limit is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ Every figure below comes from `.ci/run` on a clean clone of commit e6ec2dc (72 m
 
 ### Extracted array in the whole circuit
 
-The specification judges output power, INL, both spurs and the drain efficiency on the extracted layout. `make extracted-rows` runs those benches at tt with the merged extraction of the drawn array in place of its schematic. The table gives its record on commit 095bca8 beside the schematic figures at tt of the CI run above. It has not been run at ss or ff.
+The specification judges output power, INL, both spurs and the drain efficiency on the extracted layout. `make extracted-rows` runs those benches at tt with the merged extraction of the drawn array in place of its schematic. The table gives its record on commit 095bca8 beside the schematic figures at tt of the CI run above. At ss the whole circuit on the extraction fails: the pre-drivers do not swing the drawn carrier lines to their rail, so the cells do not take their enables from the code and the output does not follow it. It has not been run at ff.
 
 | Row | Limit | Schematic, tt | Extracted, tt |
 |---|---|---|---|
@@ -148,7 +148,7 @@ signoff/pending lists every row that is not met and every part that is not built
 - Wake-up at tt in the run of commit 1491893: the bench printed no figure, because its own tail check found the carrier phase moving by 4.25 mrad between the two halves of the last 40 ns (limit 3 mrad, 0.08 % in amplitude). That run therefore fails the wake-up row at tt. The core on dpa_array changed only the order of the netlist, and the deck runs at reltol 1e-2, so a numerical cause is likely but was not shown. In run e6ec2dc the tail check passed at every corner.
 - CI time: with the ripple benches at reltol 5e-4, which the VDD33 spur needs to settle, the sign-off runs past the 75 minutes of the plan (section CI time). The linearity run at tt and the wake-up and function runs at ff still take about twice the usual Newton iterations a time point (the note on simulation time).
 - Full-scale spread under mismatch: 3.7 % sigma over mean against 1 %, set by the reference core's mirror and the three-unit replica.
-- Output power on the extracted array: 6.24 dBm at tt and 27 C against 8 dBm (`make extracted-rows` on commit 095bca8, which met the INL and both spur rows on the extraction at tt). The drawn cells and carrier lines draw 8.96 mA from VDRV against 4.44 mA on the schematic, which pulls VDRV from 1.719 to 1.656 V, and the current-source gates conduct for 31.9 % of the period against 37.1 %. The power budget has to be set again with the drawn wiring (the note on the extracted array). The whole-circuit rows of CI stay on the schematic array with estimated wiring, because the extracted runs would take CI over its time, and ss and ff have not been run on the extraction.
+- Output power on the extracted array: 6.24 dBm at tt and 27 C against 8 dBm (`make extracted-rows` on commit 095bca8, which met the INL and both spur rows on the extraction at tt). The drawn cells and carrier lines draw 8.96 mA from VDRV against 4.44 mA on the schematic, which pulls VDRV from 1.719 to 1.656 V, and the current-source gates conduct for 31.9 % of the period against 37.1 %. The power budget has to be set again with the drawn wiring (the note on the extracted array). The whole-circuit rows of CI stay on the schematic array with estimated wiring, because the extracted runs would take CI over its time. At ss the whole circuit on the extraction fails: the pre-drivers do not swing the drawn carrier lines to their rail, and the cells do not follow the code. ff has not been run on the extraction.
 
 Two runs outside CI are recorded in the note on runs outside CI: the function bench with 50 ps added on the ROWF lines (0 errors at tt) and the wake-up at the 96-clock strap (861 ns at tt).
 

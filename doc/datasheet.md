@@ -35,7 +35,7 @@ The corners of the results are tt (1.80 V, 3.3 V, 27 C, typical resistors and ca
 
 ## Using the macro
 
-Hold PD high to power down, and hold it high while VDD18 and VDD33 come up: PD is the only reset of the settle counter. After PD falls, the settle counter holds every cell off for the strapped number of CLK periods and closes the fast-settle switches of the bias for the first half of that count. Strap SETTLE to 64 (the default) or 96 clocks in operation: the bias settles within 191 to 256 ns of the release with 32 clocks of fast settling (startup bench, CI run of commit e6ec2dc). READY rises when the count ends, and the code on CODE is then applied one clock later.
+Hold PD high to power down, and hold it high while VDD18 and VDD33 come up: PD is the only reset of the settle counter. After PD falls, the settle counter holds every cell off for the strapped number of CLK periods and closes the fast-settle switches of the bias for the first half of that count. Strap SETTLE to 64 (the default) or 96 clocks in operation. In the startup bench, whose rail load is one switched inverter a half, the bias settles within 191 to 256 ns of the release with 32 clocks of fast settling (CI run of commit e6ec2dc). With the carriers running in the whole circuit, VDRV at tt is still settling when a 64-clock count ends, so the output amplitude keeps rising for microseconds after READY. READY rises when the count ends, and the code on CODE is then applied one clock later.
 
 The balun must present about 400 ohm between OUTP and OUTN and feed VDD33 at its centre. That ratio keeps the cascode drains under 5.5 V peak at ff and -40 C with the +3 sigma full-scale gain of the mismatch run. A higher ratio gives more output at the slow corner and takes the drains over that limit.
 
@@ -45,7 +45,7 @@ Every figure comes from one run, `.ci/run` on a clean clone of commit e6ec2dc, t
 
 The run of commit 1491893, with the cells drawn as unit groups and the ripple benches at reltol 5e-4, had not ended when this was written. In it array_inl read 0.1169, 0.2914 and 0.1144 LSB, spur_vdd18 -74.74, -65.79 and -68.32 dBc, and spur_vdd33 -64.65, -61.83 and -66.05 dBc at tt, ss and ff. The VDD18 figures lie at the simulator's noise floor (the note on spur figures and tolerance). The table is not yet redrawn from that run.
 
-In CI only the array's own INL row has an extracted figure, and the whole-circuit rows run on the schematic array with estimated wiring. The extracted array gives 5.67 mV a unit at tt with 4.8 mA of rail current, against 6.88 mV and 1.9 mA on the schematic (`signoff sim signoff/dpa_array.toml array --corner tt` on commit 3e94841, and with `--schematic`). `make extracted-rows` runs the rows that the specification judges on the layout with the extraction in the whole circuit at tt. On commit 095bca8 it read 6.24 dBm of output power (not met), 55.9 mW of DC power, 17.1 % drain efficiency, 0.61 LSB of INL, and -55.8 and -51.6 dBc of VDD18 and VDD33 spur (at reltol 2e-3). The rows that are not met (pout_full at ss, fullscale_spread, the stretch row drain_efficiency, and the output power on the extraction) are listed with their reasons in signoff/pending.
+In CI only the array's own INL row has an extracted figure, with the array's carrier lines driven from bench sources, and the whole-circuit rows run on the schematic array with estimated wiring. The extracted array gives 5.67 mV a unit at tt with 4.8 mA of rail current, against 6.88 mV and 1.9 mA on the schematic (`signoff sim signoff/dpa_array.toml array --corner tt` on commit 3e94841, and with `--schematic`). `make extracted-rows` runs the rows that the specification judges on the layout with the extraction in the whole circuit at tt. On commit 095bca8 it read 6.24 dBm of output power (not met), 55.9 mW of DC power, 17.1 % drain efficiency, 0.61 LSB of INL, and -55.8 and -51.6 dBc of VDD18 and VDD33 spur (at reltol 2e-3). At ss the whole circuit on the extraction fails: the macro's pre-drivers do not swing the drawn carrier lines to their rail, so the cells do not follow the code. It has not been run at ff. The rows that are not met (pout_full at ss, fullscale_spread, the stretch row drain_efficiency, and the output power on the extraction) are listed with their reasons in signoff/pending.
 
 | Row | Netlist | tt | ss | ff |
 |---|---|---|---|---|

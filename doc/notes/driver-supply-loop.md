@@ -145,6 +145,7 @@ The scratch figures are end values of a units probe, the built ones are the unit
 - At ss and 85 C (crossing ss_hot) the release case leaves VDRV 4 % low when FAST opens and then creeps, so a wake-up at that corner would take microseconds. The wake-up row runs ss at -40 C only. The rejection at 10 MHz is -43.3 dB at ss_hot and -43.2 dB at ff_hot_low.
 - ff_hot_low (0.88 %) and ff_rhigh (0.52 %) miss the 0.5 % of unit_ratio for the reasons above. Both are crossings outside CI.
 - VDRV in the whole circuit (bypass off, tt) sits about 40 mV below its level in the units bench.
+- The release times of the start-up bench hold under its rail load of one switched inverter a half. With the carriers running in the whole circuit, VDRV at tt is still settling when a 64-clock count ends (the bypass-off wake-up run above), so the output amplitude keeps rising for microseconds after READY. The wake-up row at tt is in signoff/pending.
 
 ## Attempts that were dropped
 A divider between VDD33 and VDRV for VCAS tracked the gate voltage that the cells need and kept VDRV at 1.905 V at ss and 85 C. Its fast-settle copy returned 0.7 mA into VDRV while FAST was high, so VDRV stepped down by 20 mV when FAST fell. Without the copy, VCAS would need a divider current near 200 uA into VDRV to settle in time, more than a pre-driver takes without a carrier (28 uA at ss and -40 C in a scratch operating point), so VDRV would rise with the carrier removed.

@@ -89,7 +89,7 @@ The drawn charge of gn and g, about 9.7 fF per unit in 254 units at 1e90fe2, swu
 
 ## Still open
 
-In a cell of eight, gn and dn still carry 2.7 fF of drawn wiring per unit, against the 2 fF that the unit groups were aimed at, and every net of the one-unit cell stays near its device load. The rail current of the extracted array alone, 4.78 mA at tt, still exceeds the 4.5 mA that the design gives all cell and driver logic, and the LSB amplitude is 82 % of the schematic's. The cell timing rows (equal gate delay across weights, conduction 35 to 40 %) are judged on the schematic only. In the scratch run the extracted gate pulse is 32.8 % of the period, below the conduction row. A lower middle channel or a NAND drawn as one folded cell, or a NAND and gate inverter sized for the drawn load within the rail budget, is still needed. Until then the whole-circuit benches of CI run on the schematic array with estimated wiring, and signoff/pending holds the extracted whole-circuit rows with the figures of the record on the unit groups below. The array_inl row stays off that list, because it is met on the extraction at every corner.
+In a cell of eight, gn and dn still carry 2.7 fF of drawn wiring per unit, against the 2 fF that the unit groups were aimed at, and every net of the one-unit cell stays near its device load. The rail current of the extracted array alone, 4.78 mA at tt, still exceeds the 4.5 mA that the design gives all cell and driver logic, and the LSB amplitude is 82 % of the schematic's. The cell timing rows (equal gate delay across weights, conduction 35 to 40 %) are judged on the schematic only. In the scratch run the extracted gate pulse is 32.8 % of the period, below the conduction row. A lower middle channel or a NAND drawn as one folded cell, or a NAND and gate inverter sized for the drawn load within the rail budget, is still needed. Until then the whole-circuit benches of CI run on the schematic array with estimated wiring, and signoff/pending holds the extracted whole-circuit rows with the figures of the record on the unit groups below. The array_inl row stays off that list, because it is met on the extraction at every corner with bench sources on the carrier lines.
 
 ## Whole circuit on the extracted array
 
@@ -149,6 +149,14 @@ The linearity and both spur rows are met on the extraction at tt, and the output
 The settling figures of this pout run (0.10 % and 1.62 mrad) were not checked with reltol tightened. Each run took 3.1 to 3.7 CPU s per simulated ns with at most three other runs on the machine, about 1.0 to 1.5 times the schematic's figures of CI.
 
 A working extraction therefore needs more than the drawn cells. The driver rail must carry about twice the current that the design gives it, and the loop must hold VDRV under that load. The extracted run already takes 55.9 mW at tt with its output stage current at 7.47 mA, and the 9.92 mA of the schematic would add about 8 mW more, beyond the 60 mW of pdc_full. The power budget of the design has to be set again with the drawn wiring before the output power row can be met on the extraction.
+
+### Whole circuit at ss
+
+At ss the whole circuit on the extraction fails. With the macro's own pre-drivers, bias and driver supply, the package and the balun, and the linearity codes on the decode lines, the carrier line LOGP does not swing to its rail, the current-source drain of a thermometer cell that is off at code 0 switches in every carrier period at every code, and the output barely moves from code 0 to code 127. The cells therefore do not take their enables from the code. The same case meets the INL row at tt and ff. How a carrier that falls short of its rail loses the enable in the cells was not traced.
+
+The project's benches missed it. The array bench of signoff/dpa_array.toml drives the carrier lines from bench sources, not from dpa_driver, so array_inl is met at every corner, and `make extracted-rows` runs the whole circuit on the extraction at tt only. The run at ss is not a target of the project, and its figures are not given here.
+
+Fix: not made. The pre-drivers have to swing the drawn carrier lines to their rail at ss, which belongs with the power budget above. signoff/pending lists it under extracted_rows.
 
 ### Tolerance check
 
